@@ -1,0 +1,44 @@
+# PUF column build
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all column test unit signoff clean
+
+all:
+
+# Reinforce and read the column at typical
+column: all
+	signoff sim signoff/hcipuf.toml column --corner tt
+
+# Run the project's own tests, then sign-off on every configuration
+test: all unit signoff
+
+unit:
+	tclsh tests/run.tcl
+
+signoff:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
+
+# Sequencer cosimulation and self-check
+# The column bench loads the Icarus image into ngspice's d_cosim, built at
+# the benches' PRESCALE of 4.
+.PHONY: sequencer-cosim sequencer-check
+
+all: sequencer-cosim
+
+sequencer-cosim: build/cosim/hcipuf_sequencer.vvp
+
+build/cosim/hcipuf_sequencer.vvp: rtl/hcipuf_sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -P hcipuf_sequencer.PRESCALE=4 -o $@ $<
+
+sequencer-check:
+	tclsh tests/sequencer/run.tcl

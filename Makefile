@@ -27,10 +27,10 @@ signoff:
 clean:
 	rm -rf build
 
-# Sequencer cosimulation and self-check
-# The column bench loads the Icarus image into ngspice's d_cosim, built at
-# the benches' PRESCALE of 4.
-.PHONY: sequencer-cosim sequencer-check
+# Sequencer cosimulation
+# The column and oxide benches load this Icarus image into ngspice's d_cosim,
+# built at the benches' PRESCALE of 4.
+.PHONY: sequencer-cosim
 
 all: sequencer-cosim
 
@@ -39,6 +39,3 @@ sequencer-cosim: build/cosim/hcipuf_sequencer.vvp
 build/cosim/hcipuf_sequencer.vvp: rtl/hcipuf_sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -P hcipuf_sequencer.PRESCALE=4 -o $@ $<
-
-sequencer-check:
-	tclsh tests/sequencer/run.tcl

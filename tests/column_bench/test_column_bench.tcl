@@ -1,0 +1,268 @@
+#!/usr/bin/env tclsh
+# Column bench measurement checks
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+set build [file join $root build tests column_bench]
+file mkdir $build
+
+# Schedule of the bench, in ns
+set first_load 145.5
+set step 30.0
+set start_load 1955.5
+set busy_end 3975.5
+set read_load 4005.5
+set rail_up 2006.0
+set rail_down 3928.0
+set vdd 1.8
+
+# Describe one element
+# side is the stressed side, selected and unselected the Vds in the middle of
+# the stress window, flip the first staircase step that reads 0 (61 for none).
+proc element {p1 side selected unselected flip bit shift} {
+    return [dict create p1 $p1 side $side selected $selected unselected $unselected \
+                flip $flip bit $bit shift $shift]
+}
+
+# Build a PWL that holds each value from its time on, with 0.1 ns edges
+proc steps {pairs} {
+    set points {}
+    set last 0
+    foreach {time value} $pairs {
+        if {$time == 0} {
+            lappend points 0 $value
+        } else {
+            lappend points ${time}n $last [expr {$time + 0.1}]n $value
+        }
+        set last $value
+    }
+    return "pwl([join $points { }])"
+}
+
+# Write the stubs of one case
+# Outside the middle of the stress window the drains carry other values, so
+# a measure that strays from the window changes the figures.
+proc write_stubs {path elements options} {
+    global first_load step start_load busy_end read_load rail_up rail_down vdd
+    set text "* Column bench stubs\n.param vdd=$vdd vddh=3.3 vstress=2.8\n\n"
+    set edge_in [expr {$rail_up + 400}]
+    set edge_out [expr {$rail_down - 400}]
+
+    for {set i 0} {$i < 16} {incr i} {
+        set e [lindex $elements $i]
+        set selected [steps [list 0 0 $rail_up 2.0 $edge_in [dict get $e selected] \
+                                  $edge_out 2.0 $rail_down 0]]
+        set unselected [steps [list 0 0 $rail_up 0.5 $edge_in [dict get $e unselected] \
+                                    $edge_out 0.5 $rail_down 0]]
+        if {[dict get $e side] == 1} {
+            set drain1 $selected
+            set drain2 $unselected
+            set shift1 [dict get $e shift]
+            set shift2 0
+        } else {
+            set drain1 $unselected
+            set drain2 $selected
+            set shift1 0
+            set shift2 [dict get $e shift]
+        }
+        set polarity p1
+        if {[dict exists $options garble] && [dict get $options garble] == $i} {
+            set polarity pol1
+        }
+        append text ".subckt stub_cell$i vss\n"
+        append text "vp1 $polarity vss [expr {[dict get $e p1] * $vdd}]\n"
+        append text "vtail tail vss 0.02\n"
+        append text "vd1 d1 tail $drain1\n"
+        append text "vd2 d2 tail $drain2\n"
+        append text ".ends\n"
+        append text ".subckt stub_element$i in1 in2 vss\n"
+        append text "xcell vss stub_cell$i\n"
+        append text "vshift1 in1 gate1 $shift1\n"
+        append text "vshift2 in2 gate2 $shift2\n"
+        append text ".ends\n\n"
+    }
+
+    # Column stub
+    set outs {}
+    for {set i 0} {$i < 16} {incr i} { lappend outs out$i }
+    append text ".subckt hcipuf_column in1 in2 saen capture isolate stress rail_on\n"
+    append text "+ [join $outs { }] vdd vddh vstress vss\n"
+    set rail_high 2.7
+    if {[dict exists $options no_rail]} { set rail_high 0 }
+    append text "vrail vrail vss [steps [list 0 0 $rail_up $rail_high $rail_down 0]]\n"
+    for {set i 0} {$i < 16} {incr i} {
+        append text "xe$i in1 in2 vss stub_element$i\n"
+        append text "rout$i out$i vss 1k\n"
+    }
+    foreach net {saen capture isolate stress rail_on} {
+        append text "r$net $net vss 1k\n"
+    }
+    append text ".ends\n\n"
+
+    # Sequencer stub
+    set resps {}
+    for {set i 0} {$i < 16} {incr i} { lappend resps resp$i }
+    append text ".subckt hcipuf_sequencer_cosim clk rst_n start eval code0 code1 code2 code3\n"
+    append text "+ [join $outs { }] saen capture isolate stress rail_on\n"
+    append text "+ [join $resps { }] valid busy vdd vss\n"
+    for {set i 0} {$i < 16} {incr i} {
+        set e [lindex $elements $i]
+        set flip [dict get $e flip]
+        set pairs [list 0 0]
+        if {$flip > 0} {
+            lappend pairs $first_load $vdd
+            if {$flip < 61} {
+                lappend pairs [expr {$first_load + $flip * $step}] 0
+            }
+        }
+        lappend pairs $start_load 0 $read_load [expr {[dict get $e bit] * $vdd}]
+        append text "vresp$i resp$i vss [steps $pairs]\n"
+    }
+    append text "vvalid valid vss [steps [list 0 0 $first_load $vdd $start_load 0 $read_load $vdd]]\n"
+    if {[dict exists $options busy_stuck]} {
+        append text "vbusy busy vss [steps [list 0 0 $start_load $vdd]]\n"
+    } else {
+        append text "vbusy busy vss [steps [list 0 0 $start_load $vdd $busy_end 0]]\n"
+    }
+    foreach net {saen capture isolate stress rail_on} {
+        append text "r$net $net vss 1k\n"
+    }
+    append text ".ends\n"
+
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Run the bench deck on one set of stubs
+# The column, the aging wrapper and the sequencer give way to stubs whose nets
+# follow the bench's schedule with known values, so the deck's own
+# measurements can be held against the answer.
+proc run_case {name elements {options {}}} {
+    global root build
+    set stubs [file join $build $name.stubs.spice]
+    write_stubs $stubs $elements $options
+    set handle [open [file join $root benches column.sp]]
+    set deck [read $handle]
+    close $handle
+    set column [regsub -line {^\.include "\.\./column/hcipuf_column\.spice"$} $deck ".include \"$stubs\"" deck]
+    set others [regsub -all -line {^\.include "(aging_element|sequencer_cosim)\.spice"$} $deck "" deck]
+    if {$column != 1 || $others != 2} {
+        puts "column_bench: the deck no longer includes the column, the aging wrapper and the sequencer as expected"
+        exit 1
+    }
+    set path [file join $build $name.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    catch {exec ngspice -b $path 2>@1} output
+    set handle [open [file join $build $name.log] w]
+    puts -nonewline $handle $output
+    close $handle
+    return $output
+}
+
+# Collect the values printed under one name
+proc figure {output name} {
+    set values {}
+    foreach line [split $output "\n"] {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+set failures 0
+
+proc expect {what condition} {
+    global failures
+    if {$condition} {
+        puts "  pass: $what"
+    } else {
+        puts "  FAIL: $what"
+        incr failures
+    }
+}
+
+proc near {values wanted tolerance} {
+    if {[llength $values] != [llength $wanted]} { return 0 }
+    foreach value $values want $wanted {
+        if {![string is double -strict $value] || abs($value - $want) > $tolerance} { return 0 }
+    }
+    return 1
+}
+
+# Known column
+# Two elements fail, one stressed on the winning side and one reading back the
+# wrong bit. The worst selected and unselected Vds sit on different elements,
+# and the largest unselected magnitude is negative.
+proc known_column {} {
+    set elements {}
+    for {set i 0} {$i < 16} {incr i} {
+        set p1 [expr {$i % 2}]
+        set side [expr {$p1 ? 1 : 2}]
+        lappend elements [element $p1 $side [expr {2.55 + 0.005 * $i}] 0.01 [expr {20 + $i}] $p1 0.158]
+    }
+    lset elements 2 [element 0 2 2.65 0.01 22 0 0.158]
+    lset elements 12 [element 0 2 2.50 0.01 32 0 0.158]
+    lset elements 3 [element 1 1 2.60 0.10 23 1 0.158]
+    lset elements 7 [element 1 1 2.60 -0.15 27 1 0.158]
+    lset elements 5 [element 1 2 2.60 0.01 25 1 0.158]
+    lset elements 9 [element 1 1 2.60 0.01 29 0 0.158]
+    lset elements 0 [element 0 2 2.60 0.01 0 0 0.158]
+    lset elements 15 [element 1 1 2.60 0.01 61 1 0.158]
+    return $elements
+}
+
+proc response_word {elements} {
+    set word 0
+    for {set i 0} {$i < 16} {incr i} {
+        set word [expr {$word | ([dict get [lindex $elements $i] bit] << $i)}]
+    }
+    return [format "0x%04x" $word]
+}
+
+puts "column_bench: known column"
+set elements [known_column]
+set output [run_case known $elements]
+expect "reinforced_bits is 14" [near [figure $output reinforced_bits] {14} 0]
+expect "vds_selected is 2.50 and 2.65 V" [near [figure $output vds_selected] {2.50 2.65} 0.001]
+expect "vds_unselected is 0.15 V" [near [figure $output vds_unselected] {0.15} 0.001]
+expect "response word [response_word $elements]" \
+    [regexp -line "^response = [response_word $elements]\$" $output]
+expect "xe7 offset moves up by dVth" \
+    [regexp -line {^xe7: p1 1, stressed N1, read 1, dVth 158 mV, offset before -7 mV, after 151 mV, reinforced$} $output]
+expect "xe12 offset moves down by dVth" \
+    [regexp -line {^xe12: p1 0, stressed N2, read 0, dVth 158 mV, offset before 3 mV, after -155 mV, reinforced$} $output]
+expect "xe5 stressed on the winning side" [regexp -line {^xe5: .*stressed N2, .*, not reinforced$} $output]
+expect "xe9 reads back the wrong bit" [regexp -line {^xe9: .*read 0, .*, not reinforced$} $output]
+expect "xe0 offset below the staircase" [regexp -line {^xe0: .*offset before below -60 mV} $output]
+expect "xe15 offset above the staircase" [regexp -line {^xe15: .*offset before above 60 mV} $output]
+
+puts "column_bench: known column in reverse order"
+set output [run_case reversed [lreverse $elements]]
+expect "reinforced_bits is 14" [near [figure $output reinforced_bits] {14} 0]
+expect "vds_selected is 2.50 and 2.65 V" [near [figure $output vds_selected] {2.50 2.65} 0.001]
+expect "vds_unselected is 0.15 V" [near [figure $output vds_unselected] {0.15} 0.001]
+
+puts "column_bench: busy never falls"
+set output [run_case busy_stuck $elements {busy_stuck 1}]
+expect "no figures" [expr {[llength [figure $output reinforced_bits]] == 0 && [llength [figure $output vds_selected]] == 0}]
+expect "the deck reports the missing signal" [regexp -line {^Error: the column bench is missing a signal} $output]
+
+puts "column_bench: no stress rail"
+set output [run_case no_rail $elements {no_rail 1}]
+expect "no figures" [expr {[llength [figure $output reinforced_bits]] == 0 && [llength [figure $output vds_selected]] == 0}]
+expect "the deck reports the missing signal" [regexp -line {^Error: the column bench is missing a signal} $output]
+
+puts "column_bench: polarity net of xe4 misnamed"
+set output [run_case garbled $elements {garble 4}]
+expect "no figures" [expr {[llength [figure $output reinforced_bits]] == 0 && [llength [figure $output vds_selected]] == 0}]
+expect "the deck reports the missing signal" [regexp -line {^Error: the column bench is missing a signal} $output]
+
+if {$failures} {
+    puts "column_bench: FAIL, $failures checks"
+    exit 1
+}
+puts "column_bench: PASS"

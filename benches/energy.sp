@@ -69,7 +69,7 @@ c15 out15 0 10f
 
 .control
 set num_threads=1
-save i(vvdd) i(vvddh) v(vdd) v(out0) v(out15)
+save i(vvdd) i(vvddh) v(vdd) v(vddh) v(out0) v(out15)
 tran 10p 160n 0 20p
 let supply = v(vdd)[0]
 let half = supply/2
@@ -145,9 +145,10 @@ let energy_flip_fj = charge[2]*scale
 if charge[4]*scale > energy_flip_fj
   let energy_flip_fj = charge[4]*scale
 end
-let vddh_energy_fj = charge_h[1]*scale
-if charge_h[3]*scale > vddh_energy_fj
-  let vddh_energy_fj = charge_h[3]*scale
+let scale_h = v(vddh)[0]*1e15/16
+let vddh_energy_fj = charge_h[1]*scale_h
+if charge_h[3]*scale_h > vddh_energy_fj
+  let vddh_energy_fj = charge_h[3]*scale_h
 end
 let leakage_nw = -idle*supply*1e9/16
 echo "energy_out_high_fj = $&energy_out_high_fj"

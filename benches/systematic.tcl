@@ -153,8 +153,12 @@ for {set sample 0} {$sample < $samples} {incr sample} {
     set squares [expr {$squares + ($results([format "mismatch%02d" $sample]) - $mean)**2}]
 }
 set sigma [expr {sqrt($squares / ($samples - 1))}]
-if {$sigma <= 0} {
-    puts stderr "systematic: the mismatch runs gave no spread"
+# Refuse a spread below the search resolution
+# Equal trip points leave a rounding-level sigma, which would make any offset
+# look negligible.
+set resolution [expr {240.0 / 2**13}]
+if {$sigma < $resolution} {
+    puts stderr "systematic: the mismatch runs gave no spread above the search resolution"
     exit 1
 }
 puts [format "offset_mv = %.4f" $offset]

@@ -1,0 +1,328 @@
+#!/usr/bin/env tclsh
+# Oxide watch list generator
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+array set option [list \
+    -column [file join $root column hcipuf_column.spice] \
+    -element [file join $root column hcipuf_element.spice] \
+    -kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
+    -out [file join $root benches oxide_watch.sp]]
+foreach {key value} $argv {
+    if {![info exists option($key)]} {
+        puts stderr "oxide_watch: unknown option $key"
+        exit 2
+    }
+    set option($key) $value
+}
+
+set thin {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8
+    sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_lvt}
+set thick {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
+set instance xcol
+
+proc fail {message} {
+    puts stderr "oxide_watch: $message"
+    exit 1
+}
+
+# Read a netlist with its includes into subckt definitions
+proc read_netlist {path} {
+    global subckt ports
+    if {[catch {open $path} handle]} { fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} { fail "$path starts with a continuation line" }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set current ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .include {
+                set name [string trim [lindex $words 1] {"'}]
+                if {[string match {*$pdk_root*} $name]} continue
+                read_netlist [file join [file dirname $path] $name]
+            }
+            .subckt {
+                if {$current ne ""} { fail "$path: .subckt $current has no .ends" }
+                set current [lindex $words 1]
+                set ports($current) {}
+                foreach word [lrange $words 2 end] {
+                    if {[string first = $word] >= 0 || $word eq "params:"} break
+                    lappend ports($current) $word
+                }
+                set subckt($current) {}
+            }
+            .ends {
+                if {$current eq ""} { fail "$path: .ends without .subckt" }
+                set current ""
+            }
+            x* {
+                if {$current eq ""} continue
+                set nodes {}
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} break
+                    lappend nodes $word
+                }
+                if {[llength $nodes] < 2} { fail "$path: instance [lindex $words 0] names no subckt" }
+                lappend subckt($current) [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end]]
+            }
+        }
+    }
+    if {$current ne ""} { fail "$path: .subckt $current has no .ends" }
+}
+
+# Load kit cells that the column uses but does not define
+proc need_kit {name} {
+    global subckt option
+    if {[info exists subckt($name)]} return
+    if {![string match sky130_fd_sc_hd__* $name]} { fail "subckt $name is not defined" }
+    read_netlist $option(-kit)
+    if {![info exists subckt($name)]} { fail "subckt $name is not in the kit" }
+}
+
+# Walk the hierarchy and collect thin devices as {path d g s b}
+proc walk {name path map} {
+    global subckt ports thin thick devices
+    need_kit $name
+    foreach item $subckt($name) {
+        lassign $item label nodes child
+        set nets {}
+        foreach node $nodes {
+            if {[dict exists $map $node]} {
+                lappend nets [dict get $map $node]
+            } elseif {$node in {0 gnd}} {
+                lappend nets 0
+            } else {
+                lappend nets $path.$node
+            }
+        }
+        if {$child in $thin} {
+            if {[llength $nets] != 4} { fail "$path.$label has [llength $nets] terminals" }
+            lappend devices [concat [list $path.$label] $nets]
+        } elseif {$child in $thick} {
+            continue
+        } elseif {[string match sky130_fd_pr__* $child]} {
+            fail "$path.$label uses $child, whose oxide class is unknown"
+        } else {
+            need_kit $child
+            if {[llength $nets] != [llength $ports($child)]} {
+                fail "$path.$label connects [llength $nets] nets to $child with [llength $ports($child)] ports"
+            }
+            set inner {}
+            foreach port $ports($child) net $nets { dict set inner $port $net }
+            walk $child $path.$label $inner
+        }
+    }
+}
+
+read_netlist $option(-column)
+read_netlist $option(-element)
+if {![info exists subckt(hcipuf_column)]} { fail "no subckt hcipuf_column in $option(-column)" }
+set map {}
+foreach port $ports(hcipuf_column) { dict set map $port $port }
+set devices {}
+walk hcipuf_column $instance $map
+if {[llength $devices] == 0} { fail "no thin device found" }
+
+# Find the elements
+set elements {}
+foreach item $subckt(hcipuf_column) {
+    lassign $item label nodes child
+    if {$child eq "hcipuf_element"} { lappend elements [string range $label 2 end] }
+}
+if {[llength $elements] == 0} { fail "the column places no hcipuf_element" }
+set elements [lsort -integer $elements]
+
+# Collect the terminal pairs of one group of devices
+# The input device of a side (gate on the element's in1 or in2) is marked so
+# that the pairs across its drain can be masked during its own stress. Its
+# drain-bulk pair is masked too, because with the source near ground it reads
+# the stress Vds itself. A pair shared with any other device is never masked.
+proc pairs_of {group prefix sides} {
+    global devices
+    set result {}
+    foreach device $devices {
+        set name [lindex $device 0]
+        if {![string match $prefix.* $name]} continue
+        if {$group eq "column" && [regexp {^xcol\.xe[0-9]+\.} $name]} continue
+        lassign [lrange $device 1 end] d g s b
+        set side 0
+        if {[dict exists $sides $g] && $d ne $s} { set side [dict get $sides $g] }
+        foreach {first second kind} [list $g $s gs $g $d gd $d $s ds $g $b gb $d $b db $s $b sb] {
+            if {$first eq $second} continue
+            set key [lsort [list $first $second]]
+            set masked [expr {$side != 0 && $kind in {gd ds db}} ? $side : 0]
+            if {[dict exists $result $key] && [dict get $result $key] != $masked} {
+                set masked 0
+            }
+            dict set result $key $masked
+        }
+    }
+    return $result
+}
+
+# Write the pair checks of one group
+proc emit_pairs {handle pairs strip} {
+    # strip is a string map that shortens the printed net names
+    set nets {}
+    foreach {key masked} $pairs {
+        lassign $key first second
+        set label [string map $strip "$first $second"]
+        puts $handle "let pair = -1"
+        set difference "abs(v($first) - v($second))"
+        if {$masked} { append difference " * (1 - side$masked)" }
+        puts $handle "let pair = vecmax($difference)"
+        puts $handle "let missing = missing + (pair lt 0)"
+        puts $handle "if pair > worst"
+        puts $handle "  let worst = pair"
+        puts $handle "  let worst_time = 1e6 * vecmax(time * ($difference ge pair))"
+        puts $handle "  set worst_pair = \"$label\""
+        puts $handle "end"
+    }
+}
+
+# Name a net of element index as the template does
+# Nets inside the element and the column nets that reach this element alone
+# (out3 of xe3) take the loop variable, so that every element gives the same
+# template.
+proc generic {net index} {
+    global instance own
+    set prefix $instance.xe$index.
+    if {[string match $prefix* $net]} {
+        return "$instance.xe{\$e}.[string range $net [string length $prefix] end]"
+    }
+    if {[dict exists $own $net] && [dict get $own $net] == $index
+            && [regexp "^(\\D+)$index\$" $net -> stem]} {
+        return "$stem{\$e}"
+    }
+    return $net
+}
+
+# Find the column nets that reach one element only
+set users {}
+foreach item $subckt(hcipuf_column) {
+    lassign $item label nodes child
+    if {$child ne "hcipuf_element"} continue
+    foreach node [lsort -unique $nodes] { dict lappend users $node [string range $label 2 end] }
+}
+set own {}
+dict for {node list} $users {
+    if {[llength $list] == 1} { dict set own $node [lindex $list 0] }
+}
+
+# Build one template for every element and check that they agree
+set template ""
+foreach index $elements {
+    set sides [dict create in1 1 in2 2]
+    set generic_pairs {}
+    foreach {key masked} [pairs_of element $instance.xe$index $sides] {
+        set named {}
+        foreach net $key { lappend named [generic $net $index] }
+        dict set generic_pairs $named $masked
+    }
+    if {$template eq ""} {
+        set template $generic_pairs
+        set first $index
+    } elseif {$generic_pairs ne $template} {
+        fail "element xe$index differs from element xe$first"
+    }
+}
+foreach {key masked} $template {
+    if {$masked} { set has_side($masked) 1 }
+}
+if {![info exists has_side(1)] || ![info exists has_side(2)]} {
+    fail "no input device on in1 and in2 found in the elements"
+}
+set column_pairs [pairs_of column $instance {}]
+
+# Collect the nets to save
+set saved [dict create vddh 1]
+foreach index $elements {
+    dict set saved $instance.xe$index.xcell.g1 1
+    dict set saved $instance.xe$index.xcell.g2 1
+    foreach {key masked} $template {
+        foreach net $key {
+            dict set saved [string map [list "{\$e}" $index] $net] 1
+        }
+    }
+}
+foreach {key masked} $column_pairs {
+    foreach net $key { dict set saved $net 1 }
+}
+dict unset saved 0
+foreach {key masked} [concat $template $column_pairs] {
+    if {"0" in $key} { fail "a thin device touches node 0; tie the column's vss to a named net" }
+}
+
+# Write the watch list
+# Nets are probed by their hierarchical names and devices are never named, so
+# the list still reads a netlist whose devices have been renumbered.
+if {[catch {open $option(-out) w} handle]} { fail "cannot write $option(-out)" }
+puts $handle "* Oxide watch list of the PUF column"
+puts $handle "* Generated by benches/oxide_watch.tcl from the column, element and kit netlists."
+puts $handle "* Run the generator again after any netlist change instead of editing this file."
+puts $handle ""
+puts $handle "* Nets"
+set line ".save"
+foreach net [lsort [dict keys $saved]] {
+    if {[string length $line] > 90} {
+        puts $handle $line
+        set line "+"
+    }
+    append line " v($net)"
+}
+puts $handle $line
+puts $handle ""
+puts $handle ".control"
+puts $handle "let missing = 0"
+puts $handle "let oxide_max = -1"
+puts $handle "set oxide_where = none"
+puts $handle ""
+puts $handle "* Check each element"
+puts $handle "* A side counts as stressed while its own switch is on and the other one is off."
+puts $handle "foreach e [join $elements]"
+puts $handle "let half = 0.5 * v(vddh)"
+puts $handle "let side1 = (v($instance.xe{\$e}.xcell.g1) lt half) * (v($instance.xe{\$e}.xcell.g2) gt half)"
+puts $handle "let side2 = (v($instance.xe{\$e}.xcell.g2) lt half) * (v($instance.xe{\$e}.xcell.g1) gt half)"
+puts $handle "let worst = -1"
+puts $handle "let worst_time = -1"
+puts $handle "set worst_pair = none"
+emit_pairs $handle $template [list "$instance.xe{\$e}." "" "$instance." ""]
+puts $handle "echo \"oxide: xe\$e worst pair \$worst_pair at \$&worst V, \$&worst_time us\""
+puts $handle "if worst > oxide_max"
+puts $handle "  let oxide_max = worst"
+puts $handle "  set oxide_where = \"xe\$e \$worst_pair\""
+puts $handle "end"
+puts $handle "end"
+puts $handle ""
+puts $handle "* Check the drivers and the column blocks"
+puts $handle "let worst = -1"
+puts $handle "let worst_time = -1"
+puts $handle "set worst_pair = none"
+emit_pairs $handle $column_pairs [list "$instance." ""]
+puts $handle "echo \"oxide: column blocks worst pair \$worst_pair at \$&worst V, \$&worst_time us\""
+puts $handle "if worst > oxide_max"
+puts $handle "  let oxide_max = worst"
+puts $handle "  set oxide_where = \"\$worst_pair\""
+puts $handle "end"
+puts $handle ""
+puts $handle "* Fail unless every pair was read"
+puts $handle "if missing > 0 or oxide_max < 0"
+puts $handle "  echo \"error: \$&missing watched pairs could not be read\""
+puts $handle "  quit 1"
+puts $handle "end"
+puts $handle "echo \"oxide: largest pair overall in \$oxide_where\""
+puts $handle "let thin_oxide_max_v = oxide_max"
+puts $handle ".endc"
+close $handle
+puts "oxide_watch: [llength $devices] thin devices, [expr {[dict size $template] / 1}] pairs an element,\
+    [dict size $column_pairs] column pairs, [dict size $saved] nets saved"

@@ -1,0 +1,78 @@
+* Column stress-rail gate
+
+.subckt hcipuf_stress_gate rail_on safe_h vrail vdd vddh vstress vss
+
+* invert rail_on in the core domain
+xinv_p rail_off rail_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xinv_n rail_off rail_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* sense VDD on its own
+* The trip sits near 1.2 V, above that of the power clamp, so that a falling
+* VDD turns the rail off before the clamp isolates the elements. The sense
+* devices are four times as strong as those of the clamp for the same ratio,
+* so that the trip keeps its lead when VDD falls within 100 ns.
+xsense_p sense vdd vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsense_n sense vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* allow the rail only while VDD is up and safe_h is low
+xrun_p1 run_mid sense vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrun_p2 run_h safe_h run_mid vddh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrun_n1 run_h sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrun_n2 run_h safe_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xstop_p stop_h run_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstop_n stop_h run_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* shift rail_on to VDDH (on_h high while the rail is on)
+* The clear devices are wide, because on_h falling is what turns the rail off.
+xset_n off_h rail_on set_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset_run set_mid run_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclr_n on_h rail_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xstop_clr on_h stop_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoff_p off_h on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon_p on_h off_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* drive the header gate, fast off and slow on
+* The weak pull-down lets vrail rise over about 200 ns, so that the charge of
+* the rail junctions reaches VDDH as a current under 1 uA an element. The
+* strong pull-up turns the header off within a nanosecond of on_h falling, and
+* holds the header gate against the kicks that reach it from vrail, which
+* would otherwise pass to VSTRESS through the header overlap.
+xheader_off header_g on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xheader_on header_g on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* discharge vrail while the rail is off
+* Wide, to hold vrail near ground while 32 stress switches turn on at once.
+xdrain_p discharge_g on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrain_n discharge_g on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdischarge vrail discharge_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* header from VSTRESS, 24 x 20 um
+* Sized for 3.5 mA (16 elements at the fast corner) with a drop of about
+* 70 mV, 20 mV at the typical corner. The n-well sits on VDDH, above VSTRESS
+* in every allowed sequence.
+xheader0 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader1 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader2 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader3 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader4 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader5 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader6 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader7 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader8 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader9 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader10 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader11 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader12 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader13 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader14 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader15 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader16 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader17 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader18 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader19 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader20 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader21 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader22 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xheader23 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+.ends hcipuf_stress_gate

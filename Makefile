@@ -9,6 +9,10 @@ all:
 # Reinforce and read the column at typical
 column: all
 	signoff sim signoff/hcipuf.toml column --corner tt
+	@for log in build/signoff/hcipuf.sim.column/spec/column/tt*/run.log; do \
+	    echo "== $$log"; \
+	    grep -E '^(stress window|xe[0-9]+:|response =|reinforced_bits =|vds_)' $$log; \
+	done
 
 # Run the project's own tests, then sign-off on every configuration
 test: all unit signoff

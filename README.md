@@ -1,0 +1,129 @@
+# HCI-reinforced sense-amplifier PUF column
+
+This IP is a 16-element physically unclonable function column on sky130A, meant as the root-key source of a secure microcontroller's key store. Each element is a StrongARM sense amplifier with both inputs at mid-rail, so it resolves to the sign of its own offset. A one-time production step lets every element fire once, capture its own polarity, and hot-carrier stress the input NMOS that lost the decision. The threshold of that device rises and the offset grows in the direction it already had, so elements that would flip across supply and temperature become stable. The technique follows M. Bhargava and K. Mai, "A High Reliability PUF Using Hot Carrier Injection Based Response Reinforcement" (CHES 2013), section 3. Here the stress comes from a regulated tester rail (VSTRESS, 2.8 V) through a column gate and a thick-oxide switch on each input drain.
+
+The circuit is hand-written SPICE on the kit's devices, the sequencer is synthesisable SystemVerilog, and the benches are ngspice decks that run the sequencer in d_cosim next to the transistors.
+
+## Block diagram
+
+```
+   clk rst_n start eval stress_code[3:0]                      response[15:0] valid busy
+        |                                                             ^
+   +----v-------------------------------------------------------------+----+
+   | hcipuf_sequencer (SystemVerilog)                       response reg   |
+   +--+--------+---------+----------+-----------+-------------------^-----+
+      | saen   | capture | isolate  | stress    | rail_on           | out[15:0]
+   +--v--------v---------v----------v--+  +-----v-----------------+ |
+   | hcipuf_drivers (kit cells, VDD)   |  | hcipuf_stress_gate    | |
+   +--+--------------------------------+  | VDDH shifter, header  | |
+      |                                   | VSTRESS -> vrail,     | |
+      |   +---------------------------+   | rail discharge        | |
+      |   | hcipuf_power_clamp (VDDH) |-->|                       | |
+      |   | safe_h high while VDD low |   +-----------+-----------+ |
+      |   +-------------+-------------+               | vrail       |
+   +--v-----------------v-----------------------------v-------------+--+
+   | 16 x hcisa_cell                                                   |
+   |  in1,in2 -> N1,N2 (lvt) -- d1,d2 -- isolation -- x1,x2 -> latch -> out
+   |  d1,d2: drain reset, stress switch from vrail, footer (thick)      |
+   |  polarity latch p1,p2 -> select logic -> 2 level shifters (VDDH)   |
+   +--------------------------------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from `signoff sim signoff/hcipuf.toml BENCH --corner CORNER` on the schematic (estimated wire loads and junction areas included), run while the column was designed. The CI run repeats all of them in `signoff run`. Nothing is extracted yet, and the column model does not exist yet.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| function_tt | 16 of 16 | 16 and 16 | column, tt, 2 mismatch samples | schematic |
+| function | 16 of 16 | 16 at every corner | column, tt, slow and fast, 2 samples each | schematic |
+| stress_vds_selected | 2.4 to 2.9 V | 2.705 to 2.726 V (tt), 2.784 to 2.792 V (slow), 2.580 to 2.606 V (fast) | column, 2 samples each | schematic |
+| stress_vds_unselected | at most 0.2 V | 9.6 mV (tt), 3.3 mV (slow), 15.8 mV (fast) | column, 2 samples each | schematic |
+| polarity_capture | at least 63 of 64 | 64 of 64 | element_mc, tt, 64 samples | schematic |
+| offset_sigma (stretch) | at least 20 mV | 21.7 mV | element_mc, tt, 64 samples | schematic |
+| systematic_offset | at most 0.2 sigma | 0.0006 sigma (0.015 mV against 25.8 mV) | systematic, tt | schematic (the row asks for the extracted cell) |
+| decision_time | at most 3 ns | 2.35 ns | decision, slow | schematic (the row asks for the extracted cell) |
+| energy | at most 200 fJ | 173.6 fJ (worse of the two output polarities) | energy, tt | schematic |
+| oxide_safety | at most 1.98 V | 1.996 and 2.018 V (tt), 1.871 and 1.891 V (slow), 2.167 V (fast, VDDH 3.63 V), unmet | oxide, VDDH 2.97 and 3.63 V | schematic |
+| start_up | at most 1 uA an element | 0.80 and 0.73 uA (tt), 0.43 and 0.53 uA (slow), 1.31 uA (fast, VDDH 3.63 V), unmet at fast | oxide, VDDH 2.97 and 3.63 V | schematic |
+| well_forward | at most 1 uA an element | 50.1 and 49.3 uA (tt), 27.3 and 26.9 uA (slow), 70.2 uA (fast, VDDH 3.63 V), unmet | oxide, VDDH 2.97 and 3.63 V | schematic |
+| error_rate, zero_errors, model_agreement | | not built | | model |
+| logic_bench, reset_test, slacks, route_violations | | not built | | logic |
+
+In the column run at tt the stress step lasts 1.92 us at PRESCALE 4 (129 s). The stress gate raises the rail slowly, so the rail is above 1 V for 1.76 us, which models 118 s, and the stressed device of every element gains about 149 mV. The pre-stress offsets of the two samples lie between -49 and +47 mV, so after stress every offset lies beyond plus or minus 145 mV in its own direction.
+
+An evaluation whose held response bit changes costs 228 fJ an element at tt, because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one, as at the first evaluation after power-up. The energy row takes the worse of the two repeated polarities.
+
+Three rows are unmet and stand in `signoff/pending`. In oxide_safety the response latch (q against q1) at the first firing and the latch-side node x1 against its keeper gate at the isolate edge reach 1.996 to 2.018 V at tt, and the stress driver's delay cells add to that at fast. In well_forward the shifter outputs g1 and g2 are lifted about 0.24 V above VDDH through the overlap of the isolation devices when saen falls, and the shifter's hold PMOS returns that charge into VDDH as a peak of 27 to 70 uA an element. No supply order causes it. start_up is met at tt and slow and missed at fast (1.31 uA). At fast with VDDH 2.97 V the oxide bench stops on its own check, because the rail reaches only 2.08 V before the loss of VDD, so that point prints no figure.
+
+## Getting started
+
+You need the tools of this machine's image: ngspice 45 with XSPICE and the Icarus d_cosim shim, Icarus Verilog, Tcl 8.6 with tcllib, GNU make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+Reinforce and read the column at typical (tt, 1.8 V, 25 C, two fixed mismatch draws), printing the response, every element's captured polarity, stressed side, threshold shift and offsets before and after:
+
+```
+make column
+```
+
+Run the project's tests and the whole sign-off on every configuration in `signoff/`:
+
+```
+make test
+```
+
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`.
+
+## Column ports
+
+| Port | Dir | Domain | Function |
+|---|---|---|---|
+| clk | in | VDD | 100 MHz nominal |
+| rst_n | in | VDD | asynchronous assert, synchronous release |
+| start | in | VDD | one reinforcement, on a rising edge |
+| eval | in | VDD | one evaluation, on a rising edge |
+| stress_code[3:0] | in | VDD | stress length of (code + 1) x 2^PRESCALE cycles |
+| response[15:0] | out | VDD | response register, loaded at the end of an evaluation |
+| valid | out | VDD | response holds a fresh evaluation |
+| busy | out | VDD | high from start to the end of the release |
+| in1, in2 | in | analog | tied to mid-rail |
+| VDD | supply | | 1.6 to 1.95 V |
+| VDDH | supply | | 2.97 to 3.63 V, thick-oxide devices only |
+| VSTRESS | supply | | 2.8 V from the tester during reinforcement, 0 V or open in the field |
+| VSS | supply | | 0 V |
+
+PRESCALE is 30 in silicon (10.7 s a step at 100 MHz, so code 11 gives 129 s of stress) and 4 in the benches. The response port holds zero from start until the next evaluation, so a response bit leaves the column only through an evaluation.
+
+## Power sequence
+
+Every drain reset PMOS of an element has its source on VDD and its n-well on VDDH, and the stress switches and the header have their n-wells on VDDH too. You must therefore keep VDD at most VDDH + 0.3 V and VSTRESS at most VDDH + 0.3 V at all times, at power-up and at power-down:
+
+1. Raise VDDH first, or raise VDD and VDDH together with VDD never above VDDH + 0.3 V.
+2. Raise VSTRESS only after VDDH is up, and only for the reinforcement.
+3. Power down in the reverse order: VSTRESS, then VDD, then VDDH.
+
+The power clamp holds every element isolated, the stress header off and the rail discharged while VDD is below about 1 V, so the loss of VDD during a stress is survived. The oxide bench runs both allowed orders and prints the current that flows back into VDDH (a forward-biased well), which must stay at most 1 uA an element.
+
+## Reinforcement sequence
+
+A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock.
+
+## Aging model
+
+Hot-carrier stress is not in the kit's models, so the benches model it. The threshold of an input device rises by dVth = 150 mV x (a / 125 s)^0.45, with stress age a = integral of K x F(Vds)^(1/0.45) dt. F(2.65 V) = 1 and F falls linearly to zero at 1 V. K = 2^(30 - PRESCALE) is the time acceleration of a bench and applies while the stress rail is up. The exponent and F are assumptions, and 150 mV after 125 s is the specification's design value. The shift is a gate-series source on the element's input port, placed by a bench replacement of the element wrapper (`benches/aging_element.spice`) and driven by the Vds read on the element's labelled nets, so it also works on an extracted cell.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | hcisa_cell and its parts, one subcircuit a file, and the estimated wire loads |
+| column/ | stress gate, power clamp, drivers, element wrapper, column netlist and its wire loads |
+| rtl/ | hcipuf_sequencer |
+| benches/ | ngspice decks, the sequencer's d_cosim wrapper, the aging wrapper |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| tests/ | the project's own tests, planted faults (tests/faults), test inputs (tests/cases) |
+| doc/ | the design review table and the notes on design failures (doc/notes) |
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part that is not built yet, each with its reason. `make test` prints it before the sign-off run.

@@ -72,7 +72,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone with an empty HOME it took 1412 s of wall time on 8 cores, of which the sign-off's spec check took 1228 s and its planted fault 141 s. Its last line was `SIGNOFF OPEN`, with every failing item on the pending list.
 
 ## Column ports
 

@@ -100,4 +100,6 @@ covers it.
      - The power sequence requires VDD never to exceed VDDH + 0.3 V, at
        power-up and power-down. The oxide bench runs only the allowed orders
        and prints the current that flows back into VDDH.
-     - oxide bench, well_forward row (at most 1 uA an element).
+     - oxide bench, well_forward row (at most 1 uA an element); the
+       one-element power sequence test, which shows 3.16 mA into VDDH with
+       VDD first and 0.38 uA with VDDH first at tt.

@@ -6,9 +6,17 @@ vvddh vddh 0 {vddh}
 vsafe safe_h 0 0
 
 * Stress rail
-* A 300 ohm resistor stands in for the column header.
-vtester rail_src 0 pwl(0 0 50n 0 52n {vstress} 90n {vstress} 92n 0)
-rheader rail_src vrail 300
+* One sixteenth of the column header (30 of its 480 um) and of its discharge
+* device stands in for the column's stress gate, so the element sees the
+* header drop of a fully loaded column at every corner.
+vtester vstress 0 {vstress}
+vheader header_src 0 pwl(0 {vddh} 50n {vddh} 52n 0 90n 0 90.5n {vddh})
+vdischarge discharge_src 0 pwl(0 {vddh} 50n {vddh} 50.5n 0 91n 0 91.5n {vddh})
+rheader header_src header_g 1k
+rdischarge discharge_src discharge_g 1k
+xheader0 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xheader1 vrail header_g vstress vddh sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xdischarge vrail discharge_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Inputs at mid-rail through 1 kohm
 * vpos and vneg carry the search difference, vage1 and vage2 the aging shift.

@@ -24,10 +24,11 @@ r2 a2 in2 1k
 
 * saen through 50 ohm into the column drivers
 * An evaluation holds saen high for two 100 MHz cycles, as the sequencer does,
-* so static current during the evaluation is counted.
+* so static current during the evaluation is counted. The rail stays down and
+* power_good stays high, so the stress hold stays clear.
 vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 19.9n 30n 5)
 rclk clk_src saen_in 50
-xdrivers saen_in 0 0 0 saen_drive capture_drive isolate_drive stress_drive vdd 0 hcipuf_drivers
+xdrivers saen_in 0 0 0 0 vdd saen_drive capture_drive isolate_drive stress_drive vdd 0 hcipuf_drivers
 xwires saen_drive saen capture_drive capture isolate_drive isolate stress_drive stress
 + safe_h safe_h vrail vrail 0 hcipuf_column_wires
 

@@ -2,7 +2,7 @@
 
 * Mirror-image routing is assumed, so both sides of every pair carry the same load.
 .subckt hcisa_cell_wires saen capture isolate stress tail d1 d2 x1 x2 out1 out2 p1 p2
-+ sel1 sel2 g1 g2 h1 h2 out vss
++ sel1 sel2 sel1b sel2b g1 g2 h1 h2 out vss
 
 * Control inputs
 c1 saen vss 2f
@@ -25,11 +25,14 @@ c13 p1 vss 0.5f
 c14 p2 vss 0.5f
 c15 sel1 vss 0.5f
 c16 sel2 vss 0.5f
+c21 sel1b vss 0.5f
+c22 sel2b vss 0.5f
 
 * Shifter outputs
+* h1 and h2 also reach the drain reset.
 c17 g1 vss 1.5f
 c18 g2 vss 1.5f
-c19 h1 vss 1f
-c20 h2 vss 1f
+c19 h1 vss 1.5f
+c20 h2 vss 1.5f
 
 .ends hcisa_cell_wires

@@ -1,6 +1,6 @@
 * StrongARM latch
 
-.subckt hcisa_strongarm in1 in2 saen sel1 sel2 tail d1 d2 x1 x2 out1 out2 vdd vddh vss
+.subckt hcisa_strongarm in1 in2 saen h1 h2 tail d1 d2 x1 x2 out1 out2 vdd vddh vss
 
 * Tail
 * It carries the stress current, which lifts the unselected source. 3 um keeps
@@ -33,12 +33,13 @@ xP8 x2 saen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * Drain reset
 * Thick oxide, because d1 and d2 reach the stress rail. The series device on
-* selk turns the reset off on an isolated side, so it neither fights the
-* footer during a sequencer reset nor leaks the stressed drain into VDD.
+* hk turns the reset off on an isolated side, so it neither fights the footer
+* during a sequencer reset nor leaks the stressed drain into VDD. Its gate
+* swings to VDDH, which holds it off with the drain at the stress voltage.
 * Minimum size keeps the junction on the drain node small.
 xP5 d1 saen reset1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xP9 reset1 sel1 vdd vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xP9 reset1 h1 vdd vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xP6 d2 saen reset2 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xP10 reset2 sel2 vdd vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xP10 reset2 h2 vdd vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends hcisa_strongarm

@@ -1,6 +1,7 @@
 * Column driver and wire stubs
 
-.subckt hcipuf_drivers saen_in capture_in isolate_in stress_in saen capture isolate stress vdd vss
+.subckt hcipuf_drivers saen_in capture_in isolate_in stress_in rail_up power_good
++ saen capture isolate stress vdd vss
 bsaen saen vss v=v(saen_in, vss)
 bcapture capture vss v=v(capture_in, vss)
 bisolate isolate vss v=v(isolate_in, vss)

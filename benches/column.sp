@@ -73,10 +73,10 @@ rcode2 code2 vss 1k
 rcode3 code3 vdd 1k
 
 * Place the column and the sequencer
-xcol in1 in2 saen capture isolate stress rail_on
+xcol in1 in2 saen capture isolate stress rail_on power_good
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + vdd vddh vstress vss hcipuf_column
-xseq clk rst_n start eval code0 code1 code2 code3
+xseq clk rst_n power_good start eval code0 code1 code2 code3
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + saen capture isolate stress rail_on
 + resp0 resp1 resp2 resp3 resp4 resp5 resp6 resp7 resp8 resp9 resp10 resp11 resp12 resp13 resp14 resp15
@@ -89,7 +89,7 @@ xseq clk rst_n start eval code0 code1 code2 code3
 set num_threads=1
 
 * Save the nodes the figures need
-save v(busy) v(valid) v(in1) v(in2) v(xcol.vrail)
+save v(busy) v(valid) v(in1) v(in2) v(xcol.vrail) i(vvdd)
 let i = 0
 while i lt 16
   set e = "$&i"
@@ -140,6 +140,19 @@ let stress_us = (rail_down - rail_up)*1e6
 let modelled_s = (rail_down - rail_up)*67108864
 echo "stress window $&stress_us us, $&modelled_s s modelled"
 
+* Read the VDD current during stress
+* A drain reset that conducts from a stressed drain back into VDD lowers it.
+let vdd_current = missing
+meas tran vdd_current avg i(vvdd) from=$&window_from to=$&window_to
+if vdd_current eq missing
+  let vdd_current = 0
+  let complete = 0
+  echo "column: no VDD current in the stress window"
+end
+let vdd_ua = -1e6*vdd_current
+let vdd_element_ua = vdd_ua/16
+echo "VDD current during stress $&vdd_ua uA drawn, $&vdd_element_ua uA an element"
+
 * Index the response of each staircase step
 * Step k is loaded 28 ns after its input lands at 117 ns + k x 30 ns.
 let step_index = vector(61)
@@ -151,6 +164,8 @@ end
 
 * Judge each element
 let reinforced = 0
+let after_min = missing
+let after_min_element = -1
 let selected_min = missing
 let selected_max = -missing
 let unselected_max = 0
@@ -258,11 +273,23 @@ while i lt 16
     setcs before = "below -60 mV"
   end
   setcs after = "shifted by $&shift_mv mV"
+  let offset_mv = -61 + 2*flip
+  if flip lt 0
+    let offset_mv = 61
+  end
   if flip gt 0
-    let offset_mv = -61 + 2*flip
-    let moved_mv = offset_mv + shift_mv
     setcs before = "$&offset_mv mV"
+  end
+  let moved_mv = offset_mv + shift_mv
+  if flip gt 0
     setcs after = "$&moved_mv mV"
+  end
+
+  * Keep the smallest offset after stress
+  * An offset beyond the staircase counts as its end, plus or minus 61 mV.
+  if abs(moved_mv) lt after_min
+    let after_min = abs(moved_mv)
+    let after_min_element = i
   end
 
   * Count the element when the losing device was stressed and reads back
@@ -298,6 +325,11 @@ while nibble ge 0
   let nibble = nibble - 1
 end
 echo "response = 0x$word"
+
+* Compare the smallest offset after stress with the spread before it
+* The 21.7 mV is the pre-stress offset sigma of element_mc at tt, 64 samples.
+let after_sigma = after_min/21.7
+echo "smallest offset after stress $&after_min mV at xe$&after_min_element, $&after_sigma pre-stress sigma"
 
 * Print the figures, or stop the run without them
 if complete

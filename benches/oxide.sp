@@ -1,4 +1,4 @@
-HCI PUF column, oxide safety, start-up and well bias over both power-up orders
+HCI PUF column, oxide safety, start-up and well bias over three power-up orders
 
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -8,42 +8,69 @@ HCI PUF column, oxide safety, start-up and well bias over both power-up orders
 .param vdd=1.8 vddh=3.3 vstress=2.8
 .options klu method=gear
 
+* Supply ramps
+* The fastest ramps that the power sequence allows at power-up. Every supply
+* falls within 0.5 us at power-down.
+.param ramp_vddh=2u ramp_vstress=2u ramp_vdd=0.5u fall=0.5u gap=0.1u
+
 * Timeline
-* Phase A brings VDDH up first, then VDD, then VSTRESS, runs a whole
-* reinforcement (code 11) with its release edge and one evaluation, and powers
-* down. Phase B ramps VDD with VDDH, adds VSTRESS, aborts a stress (code 2) by
-* reset, and removes VDD in the middle of the next one before powering down.
+* Phase 1 raises VDDH, VSTRESS and then VDD, so that VDD passes the clamp's
+* trip with VSTRESS present. It runs a whole reinforcement (code 3) with its
+* release edge and one evaluation, and powers down. Phase 2 raises VDDH, VDD
+* and then VSTRESS, aborts a stress by reset, loses VDD in the next stress
+* with rst_n held high, brings VDD back and powers down. Phase 3 ramps VDD
+* with VDDH, adds VSTRESS and powers down with the sequencer in reset.
+* The abort and the VDD loss come 44 cycles after rail_on rises, when the
+* rail is up at every corner.
 .param cycle=10n
-.param burst_a=1.8u clock_a=2.6u burst_b=8.2u clock_b=9.0u
-.param release_a={clock_a+4.5*cycle} start_a={clock_a+10.5*cycle} eval_a={clock_a+214.5*cycle}
-.param reset_a=5.15u
-.param phase_b=7.1u ramp_b=1u
-.param release_b={clock_b+4.5*cycle} start_b={clock_b+10.5*cycle}
-.param abort_b={clock_b+45.5*cycle} release_b2={clock_b+57.5*cycle}
-.param start_b2={clock_b+73.5*cycle} vdd_loss={clock_b+105*cycle}
-.param stop_b={clock_b+120*cycle}
+.param p1_vddh=0.1u p1_vstress={p1_vddh+ramp_vddh+gap} p1_vdd={p1_vstress+ramp_vstress+gap}
+.param burst_1={p1_vdd+ramp_vdd+gap} clock_1={burst_1+gap}
+.param release_1={clock_1+4.5*cycle} start_1={clock_1+20.5*cycle}
+.param eval_1={clock_1+110.5*cycle} reset_1={clock_1+120.5*cycle}
+.param down_1={clock_1+125*cycle}
+.param p2_vddh={down_1+3*fall+3*gap}
+.param p2_vdd={p2_vddh+ramp_vddh+gap} p2_vstress={p2_vdd+ramp_vdd+gap}
+.param burst_2={p2_vstress+ramp_vstress+gap} clock_2={burst_2+gap}
+.param release_2={clock_2+4.5*cycle} start_2={clock_2+20.5*cycle}
+.param abort_2={clock_2+70.5*cycle} release_2b={clock_2+80.5*cycle} start_2b={clock_2+96.5*cycle}
+.param loss_2={clock_2+146.5*cycle} back_2={loss_2+300n}
+.param down_2={back_2+100n+60*cycle}
+.param p3={down_2+3*fall+3*gap}
+.param p3_vstress={p3+ramp_vddh+gap} down_3={p3_vstress+ramp_vstress+gap}
+.param stop={down_3+3*fall+3*gap}
 
 * Supplies through their force lines
-* VDD falls within 100 ns when it is lost during the third stress.
-vvddh vddh_force 0 pwl(0 0 0.1u 0 1.1u {vddh} 6.0u {vddh} 7.0u 0
-+ {phase_b} 0 {phase_b+ramp_b} {vddh} 10.7u {vddh} 11.7u 0)
+* VSTRESS comes from the tester through 10 nH and 1 ohm of force line.
+* VDD falls within 100 ns when it is lost during the stress of phase 2, and
+* returns 200 ns later within 100 ns.
+vvddh vddh_force 0 pwl(0 0
++ {p1_vddh} 0 {p1_vddh+ramp_vddh} {vddh} {down_1+2*fall+2*gap} {vddh} {down_1+3*fall+2*gap} 0
++ {p2_vddh} 0 {p2_vddh+ramp_vddh} {vddh} {down_2+2*fall+2*gap} {vddh} {down_2+3*fall+2*gap} 0
++ {p3} 0 {p3+ramp_vddh} {vddh} {down_3+2*fall+2*gap} {vddh} {down_3+3*fall+2*gap} 0)
 rvddh vddh_force vddh 0.5
-vvdd vdd_force 0 pwl(0 0 1.2u 0 1.7u {vdd} 5.6u {vdd} 5.9u 0
-+ {phase_b} 0 {phase_b+ramp_b*vdd/vddh} {vdd} {vdd_loss} {vdd} {vdd_loss+100n} 0)
+vvdd vdd_force 0 pwl(0 0
++ {p1_vdd} 0 {p1_vdd+ramp_vdd} {vdd} {down_1+fall+gap} {vdd} {down_1+2*fall+gap} 0
++ {p2_vdd} 0 {p2_vdd+ramp_vdd} {vdd}
++ {loss_2} {vdd} {loss_2+100n} 0 {back_2} 0 {back_2+100n} {vdd}
++ {down_2+fall+gap} {vdd} {down_2+2*fall+gap} 0
++ {p3} 0 {p3+ramp_vddh} {vdd} {down_3+fall+gap} {vdd} {down_3+2*fall+gap} 0)
 rvdd vdd_force vdd 0.5
-vvstress vstress_force 0 pwl(0 0 1.9u 0 2.4u {vstress} 5.2u {vstress} 5.5u 0
-+ 8.3u 0 8.8u {vstress} 10.3u {vstress} 10.6u 0)
-rvstress vstress_force vstress 1
+vvstress vstress_force 0 pwl(0 0
++ {p1_vstress} 0 {p1_vstress+ramp_vstress} {vstress} {down_1} {vstress} {down_1+fall} 0
++ {p2_vstress} 0 {p2_vstress+ramp_vstress} {vstress} {down_2} {vstress} {down_2+fall} 0
++ {p3_vstress} 0 {p3_vstress+ramp_vstress} {vstress} {down_3} {vstress} {down_3+fall} 0)
+lvstress vstress_force vstress_line 10n
+rvstress vstress_line vstress 1
 vvss vss 0 0
 
 * Shared inputs at mid-rail
-* The divider follows VDD through both power-up orders. A 2 mV difference
+* The divider follows VDD through every power-up order. A 2 mV difference
 * lets the identical elements decide at once, and its sign changes between
 * stresses so that both sides are stressed during the run.
 rmid_top vdd mid 20k
 rmid_bottom mid vss 20k
-voffset1 in1_force mid pwl(0 1m {clock_b} 1m {clock_b+0.1n} -1m {start_b2-5n} -1m {start_b2-4.9n} 1m)
-voffset2 mid in2_force pwl(0 1m {clock_b} 1m {clock_b+0.1n} -1m {start_b2-5n} -1m {start_b2-4.9n} 1m)
+voffset1 in1_force mid pwl(0 1m {clock_2} 1m {clock_2+0.1n} -1m {start_2b-5n} -1m {start_2b-4.9n} 1m)
+voffset2 mid in2_force pwl(0 1m {clock_2} 1m {clock_2+0.1n} -1m {start_2b-5n} -1m {start_2b-4.9n} 1m)
 rin1 in1_force in1 200
 rin2 in2_force in2 200
 cin1 in1 vss 10p
@@ -51,55 +78,55 @@ cin2 in2 vss 10p
 
 * Clock, 100 MHz
 * Three cycles after VDD comes up bring the cosimulated sequencer into its
-* reset state, which it otherwise reaches only at its first clock edge.
-vclk_a0 clk1 0 pulse(0 {vdd} {burst_a} 100p 100p 4.9n {cycle} 3)
-vclk_a clk2 clk1 pulse(0 {vdd} {clock_a} 100p 100p 4.9n {cycle} 225)
-vclk_b0 clk3 clk2 pulse(0 {vdd} {burst_b} 100p 100p 4.9n {cycle} 3)
-vclk_b clk_force clk3 pulse(0 {vdd} {clock_b} 100p 100p 4.9n {cycle} 120)
+* reset state, which it otherwise reaches only at its first clock edge. The
+* clock of phase 2 runs on through the VDD loss and 60 cycles past its return.
+vclk_10 clk1 0 pulse(0 {vdd} {burst_1} 100p 100p 4.9n {cycle} 3)
+vclk_1 clk2 clk1 pulse(0 {vdd} {clock_1} 100p 100p 4.9n {cycle} 125)
+vclk_20 clk3 clk2 pulse(0 {vdd} {burst_2} 100p 100p 4.9n {cycle} 3)
+vclk_2 clk_force clk3 pulse(0 {vdd} {clock_2} 100p 100p 4.9n {cycle} 247)
 rclk clk_force clk 50
 
 * Reset, start and evaluation
-vrst rst_force 0 pwl(0 0 {release_a} 0 {release_a+0.1n} {vdd} {reset_a} {vdd} {reset_a+0.1n} 0
-+ {release_b} 0 {release_b+0.1n} {vdd} {abort_b} {vdd} {abort_b+0.1n} 0
-+ {release_b2} 0 {release_b2+0.1n} {vdd} {stop_b} {vdd} {stop_b+0.1n} 0)
+* rst_n stays high from the release after the abort until power-down 2,
+* through the VDD loss.
+vrst rst_force 0 pwl(0 0 {release_1} 0 {release_1+0.1n} {vdd} {reset_1} {vdd} {reset_1+0.1n} 0
++ {release_2} 0 {release_2+0.1n} {vdd} {abort_2} {vdd} {abort_2+0.1n} 0
++ {release_2b} 0 {release_2b+0.1n} {vdd} {down_2} {vdd} {down_2+0.1n} 0)
 rrst rst_force rst_n 50
-vstart start_force 0 pwl(0 0 {start_a} 0 {start_a+0.1n} {vdd} {start_a+100n} {vdd} {start_a+100.1n} 0
-+ {start_b} 0 {start_b+0.1n} {vdd} {start_b+100n} {vdd} {start_b+100.1n} 0
-+ {start_b2} 0 {start_b2+0.1n} {vdd} {start_b2+100n} {vdd} {start_b2+100.1n} 0)
+vstart start_force 0 pwl(0 0 {start_1} 0 {start_1+0.1n} {vdd} {start_1+100n} {vdd} {start_1+100.1n} 0
++ {start_2} 0 {start_2+0.1n} {vdd} {start_2+100n} {vdd} {start_2+100.1n} 0
++ {start_2b} 0 {start_2b+0.1n} {vdd} {start_2b+100n} {vdd} {start_2b+100.1n} 0)
 rstart start_force start 50
-veval eval_force 0 pwl(0 0 {eval_a} 0 {eval_a+0.1n} {vdd} {eval_a+100n} {vdd} {eval_a+100.1n} 0)
+veval eval_force 0 pwl(0 0 {eval_1} 0 {eval_1+0.1n} {vdd} {eval_1+100n} {vdd} {eval_1+100.1n} 0)
 reval eval_force eval 50
 
-* Stress code, 11 in phase A and 2 in phase B
-vcode_a code_a 0 pwl(0 0 {clock_a} 0 {clock_a+0.1n} {vdd} {reset_a} {vdd} {reset_a+0.1n} 0)
-vcode_ab code_ab 0 pwl(0 0 {clock_a} 0 {clock_a+0.1n} {vdd} {reset_a} {vdd} {reset_a+0.1n} 0
-+ {clock_b} 0 {clock_b+0.1n} {vdd} {stop_b} {vdd} {stop_b+0.1n} 0)
-rcode0 code_a code0 1k
-rcode1 code_ab code1 1k
+* Stress code 3
+rcode0 vdd code0 1k
+rcode1 vdd code1 1k
 rcode2 vss code2 1k
-rcode3 code_a code3 1k
+rcode3 vss code3 1k
 
 * Pace the decisions
 * A 12.5 GHz burst into an RC holds the time step near 20 ps from a cycle
 * before the clock edge that fires the elements until a cycle after it. Each
 * burst is ended by a second source in antiphase, 125 periods later.
 .param pace_freq=12.5g pace_span=10n
-vpace_a1 pace1 0 sin(0 0.1 {pace_freq} {start_a+4n} 0 0)
-vpace_a2 pace2 pace1 sin(0 0.1 {pace_freq} {start_a+4n+pace_span} 0 180)
-vpace_e1 pace3 pace2 sin(0 0.1 {pace_freq} {eval_a+4n} 0 0)
-vpace_e2 pace4 pace3 sin(0 0.1 {pace_freq} {eval_a+4n+pace_span} 0 180)
-vpace_b1 pace5 pace4 sin(0 0.1 {pace_freq} {start_b+4n} 0 0)
-vpace_b2 pace6 pace5 sin(0 0.1 {pace_freq} {start_b+4n+pace_span} 0 180)
-vpace_c1 pace7 pace6 sin(0 0.1 {pace_freq} {start_b2+4n} 0 0)
-vpace_c2 pace8 pace7 sin(0 0.1 {pace_freq} {start_b2+4n+pace_span} 0 180)
+vpace_a1 pace1 0 sin(0 0.1 {pace_freq} {start_1+4n} 0 0)
+vpace_a2 pace2 pace1 sin(0 0.1 {pace_freq} {start_1+4n+pace_span} 0 180)
+vpace_e1 pace3 pace2 sin(0 0.1 {pace_freq} {eval_1+4n} 0 0)
+vpace_e2 pace4 pace3 sin(0 0.1 {pace_freq} {eval_1+4n+pace_span} 0 180)
+vpace_b1 pace5 pace4 sin(0 0.1 {pace_freq} {start_2+4n} 0 0)
+vpace_b2 pace6 pace5 sin(0 0.1 {pace_freq} {start_2+4n+pace_span} 0 180)
+vpace_c1 pace7 pace6 sin(0 0.1 {pace_freq} {start_2b+4n} 0 0)
+vpace_c2 pace8 pace7 sin(0 0.1 {pace_freq} {start_2b+4n+pace_span} 0 180)
 rpace pace8 pace_rc 100
 cpace pace_rc 0 10f
 
 * Column and sequencer
-xcol in1 in2 saen_in capture_in isolate_in stress_in rail_on
+xcol in1 in2 saen_in capture_in isolate_in stress_in rail_on power_good
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + vdd vddh vstress vss hcipuf_column
-xseq clk rst_n start eval code0 code1 code2 code3
+xseq clk rst_n power_good start eval code0 code1 code2 code3
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + saen_in capture_in isolate_in stress_in rail_on
 + resp0 resp1 resp2 resp3 resp4 resp5 resp6 resp7 resp8 resp9 resp10 resp11 resp12 resp13 resp14 resp15
@@ -127,68 +154,199 @@ xseq clk rst_n start eval code0 code1 code2 code3
 .ic v(xcol.xe14.xcell.g1)=0 v(xcol.xe14.xcell.h1)=0.3 v(xcol.xe14.xcell.g2)=0 v(xcol.xe14.xcell.h2)=0.3
 .ic v(xcol.xe15.xcell.g1)=0 v(xcol.xe15.xcell.h1)=0.3 v(xcol.xe15.xcell.g2)=0 v(xcol.xe15.xcell.h2)=0.3
 
+* Event times for the measures
+.csparam p1_vstress={p1_vstress} p1_vdd={p1_vdd} release_1={release_1} start_1={start_1}
+.csparam eval_1={eval_1} reset_1={reset_1} down_1={down_1}
+.csparam p2_vddh={p2_vddh} p2_vdd={p2_vdd} p2_vstress={p2_vstress} release_2={release_2} start_2={start_2}
+.csparam abort_2={abort_2} release_2b={release_2b} start_2b={start_2b} loss_2={loss_2} back_2={back_2}
+.csparam down_2={down_2} p3={p3} p3_vstress={p3_vstress} down_3={down_3} stop={stop}
+.csparam ramp_vstress={ramp_vstress} ramp_vdd={ramp_vdd} fall={fall} gap={gap} vddh_level={vddh}
+
 * Nets for the supply figures and the event checks
-.save i(vvddh) i(vvstress) v(xcol.vrail) v(rst_n) v(xcol.safe_h)
+.save i(vvddh) i(vvstress) v(vstress) v(xcol.vrail) v(rst_n) v(busy)
 
 .control
 set num_threads=1
-tran 20p 11.9u 0 4n
+tran 20p $&stop 0 4n
 
-* Find the events of the run
-* rst_n rises at each release and falls before power-down A and at the abort.
-* VDD falls at power-down A and at the loss during the third stress.
-let half = vecmax(v(vdd)) / 2
-let release_a = -1
-let release_b = -1
-let reset_a = -1
-let abort = -1
-let ramp_b = -1
-let loss = -1
-meas tran release_a when v(rst_n)=$&half rise=1
-meas tran release_b when v(rst_n)=$&half rise=2
-meas tran reset_a when v(rst_n)=$&half fall=1
-meas tran abort when v(rst_n)=$&half fall=2
-meas tran ramp_b when v(vddh)=0.1 rise=2
-meas tran loss when v(vdd)=$&half fall=2
-if release_a < 0 or release_b < 0 or reset_a < 0 or abort < 0 or ramp_b < 0 or loss < 0
-  echo "error: an event of the timeline was not found"
+* Every reading starts from a value that no signal takes, because a measure
+* that finds nothing leaves the old value in place.
+let missing = -1e30
+
+* Check that each stress reached the rail before its end
+* The abort and the VDD loss must find the rail up at every corner.
+let rail_1 = missing
+let rail_abort = missing
+let rail_loss = missing
+let before_abort = abort_2 - 1n
+let before_loss = loss_2 - 1n
+meas tran rail_1 max v(xcol.vrail) from=$&start_1 to=$&eval_1
+meas tran rail_abort find v(xcol.vrail) at=$&before_abort
+meas tran rail_loss find v(xcol.vrail) at=$&before_loss
+if rail_1 < 2.5 or rail_abort < 2.5 or rail_loss < 2.5
+  echo "error: a stress did not reach the rail (phase 1 $&rail_1 V, abort $&rail_abort V, VDD loss $&rail_loss V)"
   quit 1
 end
 
-* Check that each stress took place where it was meant to
-let rail_a = -1
-let rail_abort = -1
-let rail_loss = -1
-let before_abort = abort - 1n
-let before_loss = loss - 60n
-meas tran rail_a max v(xcol.vrail) from=$&release_a to=$&reset_a
-meas tran rail_abort find v(xcol.vrail) at=$&before_abort
-meas tran rail_loss find v(xcol.vrail) at=$&before_loss
-if rail_a < 2.5 or rail_abort < 2.5 or rail_loss < 2.5
-  echo "error: a stress did not reach the rail (phase A $&rail_a V, abort $&rail_abort V, VDD loss $&rail_loss V)"
+* Check that the rail stays down once VDD returns with rst_n high
+* Without a power-on reset the sequencer resumes its stress within a cycle
+* of VDD passing the rail gate's trip.
+let back_from = back_2 + 100n
+let back_to = down_2 - 1n
+let rail_back = missing
+let busy_back = missing
+meas tran rail_back max v(xcol.vrail) from=$&back_from to=$&back_to
+meas tran busy_back max v(busy) from=$&back_from to=$&back_to
+if rail_back < -1 or busy_back < -1
+  echo "error: no rail or busy reading after VDD returned"
+  quit 1
+end
+echo "power-on reset: vrail at most $&rail_back V and busy at most $&busy_back V from 100 ns after VDD returned"
+if rail_back > 0.5
+  echo "error: the rail returned after the VDD loss with rst_n high"
   quit 1
 end
 
 * Find the start-up current of VSTRESS, sequencer in reset
+* Each window runs from the first supply step of a phase to its release.
 let stress_current = abs(i(vvstress))
-let startup_a = -1
-let startup_b = -1
-meas tran startup_a max stress_current from=0 to=$&release_a
-meas tran startup_b max stress_current from=$&ramp_b to=$&release_b
-if startup_a < 0 or startup_b < 0
+let startup_1 = missing
+let startup_2 = missing
+let startup_3 = missing
+let from_2 = p2_vddh - gap
+meas tran startup_1 max stress_current from=0 to=$&release_1
+meas tran startup_2 max stress_current from=$&from_2 to=$&release_2
+meas tran startup_3 max stress_current from=$&p3 to=$&down_3
+if startup_1 < 0 or startup_2 < 0 or startup_3 < 0
   echo "error: the start-up windows were not found"
   quit 1
 end
-let startup_vstress_ua = 1e6 * startup_a / 16
-if startup_b > startup_a
-  let startup_vstress_ua = 1e6 * startup_b / 16
+echo "start-up: VSTRESS peak $&startup_1 A (VDDH, VSTRESS, VDD), $&startup_2 A (VDDH, VDD, VSTRESS), $&startup_3 A (VDD with VDDH, VSTRESS)"
+let startup_vstress_ua = 1e6 * startup_1 / 16
+if startup_2 > startup_1
+  let startup_vstress_ua = 1e6 * startup_2 / 16
+end
+if startup_3 > startup_2 and startup_3 > startup_1
+  let startup_vstress_ua = 1e6 * startup_3 / 16
 end
 
-* Find the largest current into VDDH
-* Current leaves the column into the VDDH supply through a forward-biased
-* junction, and also as charge returned by a VDDH node that a fast edge has
-* kicked, or while VDDH ramps down.
-let well_forward_ua = 1e6 * vecmax(i(vvddh)) / 16
+* Read VSTRESS at every rail edge
+* The rail rises over some 200 ns and falls within nanoseconds, so a rising
+* edge is read from 300 ns before its 1.4 V crossing to 100 ns after it, and
+* a falling edge from 20 ns before to 200 ns after. Positive current is drawn
+* from the tester, negative current is pushed back into it.
+let pin_limit = vddh_level + 0.3
+let edge = 1
+while edge le 3
+  let rail_rise = missing
+  let rail_fall = missing
+  meas tran rail_rise when v(xcol.vrail)=1.4 rise=$&edge
+  meas tran rail_fall when v(xcol.vrail)=1.4 fall=$&edge
+  if rail_rise < 0 or rail_fall < 0
+    echo "error: rail edge $&edge was not found"
+    quit 1
+  end
+  let rise_from = rail_rise - 300n
+  let rise_to = rail_rise + 100n
+  let fall_from = rail_fall - 20n
+  let fall_to = rail_fall + 200n
+  let drawn = missing
+  let returned = missing
+  let pin_high = missing
+  meas tran drawn min i(vvstress) from=$&rise_from to=$&rise_to
+  meas tran returned max i(vvstress) from=$&rise_from to=$&rise_to
+  meas tran pin_high max v(vstress) from=$&rise_from to=$&rise_to
+  let drawn_ma = -1e3 * drawn
+  let returned_ma = 1e3 * returned
+  let edge_us = 1e6 * rail_rise
+  echo "rail edge $&edge rises at $&edge_us us: VSTRESS draws up to $&drawn_ma mA, returns up to $&returned_ma mA, pin at most $&pin_high V"
+  if pin_high > pin_limit
+    echo "rail edge $&edge rises with the VSTRESS pin above VDDH + 0.3 V"
+  end
+  meas tran drawn min i(vvstress) from=$&fall_from to=$&fall_to
+  meas tran returned max i(vvstress) from=$&fall_from to=$&fall_to
+  meas tran pin_high max v(vstress) from=$&fall_from to=$&fall_to
+  let drawn_ma = -1e3 * drawn
+  let returned_ma = 1e3 * returned
+  let edge_us = 1e6 * rail_fall
+  echo "rail edge $&edge falls at $&edge_us us: VSTRESS draws up to $&drawn_ma mA, returns up to $&returned_ma mA, pin at most $&pin_high V"
+  if pin_high > pin_limit
+    echo "rail edge $&edge falls with the VSTRESS pin above VDDH + 0.3 V"
+  end
+  let edge = edge + 1
+end
+
+* Find the current into VDDH at the end of each quiet interval
+* Each interval is a supply step or a held mode. Its last 20 ns before the
+* next edge are averaged, when the charge of every kicked node has returned
+* and only a forward-biased junction still drives current into VDDH.
+let wait_1 = p1_vdd + ramp_vdd + gap
+let off_1 = down_1 + fall + gap
+let off_1h = off_1 + fall + gap
+let wait_2 = p2_vstress + ramp_vstress + gap
+let off_2 = down_2 + fall + gap
+let off_2h = off_2 + fall + gap
+let off_3 = down_3 + fall + gap
+let off_3h = off_3 + fall + gap
+let stress_1_end = missing
+meas tran stress_1_end when v(xcol.vrail)=1.4 fall=1
+let ends = vector(28)
+let ends[0] = p1_vstress
+let ends[1] = p1_vdd
+let ends[2] = wait_1
+let ends[3] = release_1
+let ends[4] = start_1
+let ends[5] = stress_1_end
+let ends[6] = eval_1
+let ends[7] = reset_1
+let ends[8] = down_1
+let ends[9] = off_1
+let ends[10] = off_1h
+let ends[11] = p2_vdd
+let ends[12] = p2_vstress
+let ends[13] = wait_2
+let ends[14] = release_2
+let ends[15] = start_2
+let ends[16] = abort_2
+let ends[17] = release_2b
+let ends[18] = start_2b
+let ends[19] = loss_2
+let ends[20] = back_2
+let ends[21] = down_2
+let ends[22] = off_2
+let ends[23] = off_2h
+let ends[24] = p3_vstress
+let ends[25] = down_3
+let ends[26] = off_3
+let ends[27] = off_3h
+let well_max = missing
+let well_at = -1
+let k = 0
+while k lt length(ends)
+  let quiet_from = ends[k] - 22n
+  let quiet_to = ends[k] - 2n
+  let quiet = missing
+  meas tran quiet avg i(vvddh) from=$&quiet_from to=$&quiet_to
+  if quiet < -1e29
+    echo "error: no VDDH current before edge $&k"
+    quit 1
+  end
+  if quiet > well_max
+    let well_max = quiet
+    let well_at = quiet_to
+  end
+  let k = k + 1
+end
+let well_forward_ua = 1e6 * well_max / 16
+let well_at_us = 1e6 * well_at
+let intervals = length(ends)
+echo "well: largest current into VDDH at the end of $&intervals quiet intervals $&well_forward_ua uA an element, at $&well_at_us us"
+
+* Print the peak current into VDDH, unjudged
+* It counts the charge that kicked nodes return into VDDH too.
+let well_peak_ua = 1e6 * vecmax(i(vvddh)) / 16
+let well_peak_us = 1e6 * vecmax(time * (i(vvddh) ge vecmax(i(vvddh))))
+echo "well: peak current into VDDH $&well_peak_ua uA an element, at $&well_peak_us us"
 .endc
 
 .include "oxide_watch.sp"

@@ -18,6 +18,7 @@ foreach {key value} $argv {
 set thin {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8
     sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_lvt}
 set thick {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
+set passive {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_2 sky130_fd_pr__res_generic_po}
 set instance xcol
 
 proc fail {message} {
@@ -90,8 +91,10 @@ proc need_kit {name} {
 }
 
 # Walk the hierarchy and collect thin devices as {path d g s b}
+# Every transistor, thin or thick, also adds its two junctions as
+# {node bulk type}, type n or p.
 proc walk {name path map} {
-    global subckt ports thin thick devices
+    global subckt ports thin thick passive devices junctions
     need_kit $name
     foreach item $subckt($name) {
         lassign $item label nodes child
@@ -105,10 +108,15 @@ proc walk {name path map} {
                 lappend nets $path.$node
             }
         }
-        if {$child in $thin} {
+        if {$child in $thin || $child in $thick} {
             if {[llength $nets] != 4} { fail "$path.$label has [llength $nets] terminals" }
-            lappend devices [concat [list $path.$label] $nets]
-        } elseif {$child in $thick} {
+            lassign $nets d g s b
+            set type [expr {[string match *pfet* $child] ? "p" : "n"}]
+            foreach node [list $d $s] {
+                if {$node ne $b} { lappend junctions [list $node $b $type] }
+            }
+            if {$child in $thin} { lappend devices [concat [list $path.$label] $nets] }
+        } elseif {$child in $passive} {
             continue
         } elseif {[string match sky130_fd_pr__* $child]} {
             fail "$path.$label uses $child, whose oxide class is unknown"
@@ -130,6 +138,7 @@ if {![info exists subckt(hcipuf_column)]} { fail "no subckt hcipuf_column in $op
 set map {}
 foreach port $ports(hcipuf_column) { dict set map $port $port }
 set devices {}
+set junctions {}
 walk hcipuf_column $instance $map
 if {[llength $devices] == 0} { fail "no thin device found" }
 
@@ -190,6 +199,27 @@ proc emit_pairs {handle pairs strip} {
     }
 }
 
+# Write the junction checks of one group
+proc emit_junctions {handle list strip} {
+    foreach junction $list {
+        lassign $junction node bulk type
+        set label "[string map $strip $node] on [string map $strip $bulk]"
+        if {$type eq "p"} {
+            set bias "v($node) - v($bulk)"
+        } else {
+            set bias "v($bulk) - v($node)"
+        }
+        puts $handle "let bias = -1e30"
+        puts $handle "let bias = vecmax($bias)"
+        puts $handle "let missing = missing + (bias lt -1e29)"
+        puts $handle "if bias > junction_max"
+        puts $handle "  let junction_max = bias"
+        puts $handle "  let junction_time = 1e6 * vecmax(time * (($bias) ge bias))"
+        puts $handle "  set junction_where = \"$label\""
+        puts $handle "end"
+    }
+}
+
 # Name a net of element index as the template does
 # Nets inside the element and the column nets that reach this element alone
 # (out3 of xe3) take the loop variable, so that every element gives the same
@@ -244,6 +274,43 @@ if {![info exists has_side(1)] || ![info exists has_side(2)]} {
 }
 set column_pairs [pairs_of column $instance {}]
 
+# Collect the junctions of one group
+# The forward bias of a junction is its node above the bulk for p type, and
+# below it for n type.
+proc junctions_of {group prefix} {
+    global junctions
+    set result {}
+    foreach junction $junctions {
+        lassign $junction node bulk type
+        set inside [string match $prefix.* $node]
+        if {$group eq "column" && [regexp {^xcol\.xe[0-9]+\.} $node]} continue
+        if {$group eq "element" && !$inside && ![string match $prefix.* $bulk]} continue
+        dict set result [list $node $bulk $type] 1
+    }
+    return [dict keys $result]
+}
+
+# Build one junction template for every element
+set junction_template ""
+foreach index $elements {
+    set named {}
+    foreach junction [junctions_of element $instance.xe$index] {
+        lassign $junction node bulk type
+        lappend named [list [generic $node $index] [generic $bulk $index] $type]
+    }
+    set named [lsort -unique $named]
+    if {$junction_template eq ""} {
+        set junction_template $named
+    } elseif {$named ne $junction_template} {
+        fail "the junctions of element xe$index differ from those of xe$first"
+    }
+}
+set column_junctions {}
+foreach junction [junctions_of column $instance] {
+    if {![regexp {^xcol\.xe[0-9]+\.} [lindex $junction 0]]} { lappend column_junctions $junction }
+}
+set column_junctions [lsort -unique $column_junctions]
+
 # Collect the nets to save
 set saved [dict create vddh 1]
 foreach index $elements {
@@ -257,6 +324,16 @@ foreach index $elements {
 }
 foreach {key masked} $column_pairs {
     foreach net $key { dict set saved $net 1 }
+}
+foreach index $elements {
+    foreach junction $junction_template {
+        foreach net [lrange $junction 0 1] {
+            dict set saved [string map [list "{\$e}" $index] $net] 1
+        }
+    }
+}
+foreach junction $column_junctions {
+    foreach net [lrange $junction 0 1] { dict set saved $net 1 }
 }
 dict unset saved 0
 foreach {key masked} [concat $template $column_pairs] {
@@ -315,8 +392,19 @@ puts $handle "  let oxide_max = worst"
 puts $handle "  set oxide_where = \"\$worst_pair\""
 puts $handle "end"
 puts $handle ""
+puts $handle "* Find the largest junction forward bias"
+puts $handle "* Every n junction against its bulk and every p junction against its well."
+puts $handle "let junction_max = -1e30"
+puts $handle "let junction_time = -1"
+puts $handle "set junction_where = none"
+puts $handle "foreach e [join $elements]"
+emit_junctions $handle $junction_template [list "$instance.xe{\$e}." "xe{\$e}." "$instance." ""]
+puts $handle "end"
+emit_junctions $handle $column_junctions [list "$instance." ""]
+puts $handle "echo \"junction: largest forward bias \$&junction_max V at \$junction_where, \$&junction_time us\""
+puts $handle ""
 puts $handle "* Fail unless every pair was read"
-puts $handle "if missing > 0 or oxide_max < 0"
+puts $handle "if missing > 0 or oxide_max < 0 or junction_max < -1e29"
 puts $handle "  echo \"error: \$&missing watched pairs could not be read\""
 puts $handle "  quit 1"
 puts $handle "end"
@@ -325,4 +413,5 @@ puts $handle "let thin_oxide_max_v = oxide_max"
 puts $handle ".endc"
 close $handle
 puts "oxide_watch: [llength $devices] thin devices, [expr {[dict size $template] / 1}] pairs an element,\
-    [dict size $column_pairs] column pairs, [dict size $saved] nets saved"
+    [dict size $column_pairs] column pairs, [llength $junction_template] junctions an element,\
+    [llength $column_junctions] column junctions, [dict size $saved] nets saved"

@@ -1,6 +1,6 @@
 * Sequencer in d_cosim
 
-.subckt hcipuf_sequencer_cosim clk rst_n start eval code0 code1 code2 code3
+.subckt hcipuf_sequencer_cosim clk rst_n power_good start eval code0 code1 code2 code3
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + saen capture isolate stress rail_on
 + resp0 resp1 resp2 resp3 resp4 resp5 resp6 resp7 resp8 resp9 resp10 resp11 resp12 resp13 resp14 resp15
@@ -28,16 +28,16 @@ cout14 out14 vss 2f
 cout15 out15 vss 2f
 
 * Convert the inputs to logic
-aadc [clk_buffered rst_n start eval code3 code2 code1 code0
+aadc [clk_buffered rst_n power_good start eval code3 code2 code1 code0
 + out15 out14 out13 out12 out11 out10 out9 out8 out7 out6 out5 out4 out3 out2 out1 out0]
-+ [clk_d rst_n_d start_d eval_d code3_d code2_d code1_d code0_d
++ [clk_d rst_n_d power_good_d start_d eval_d code3_d code2_d code1_d code0_d
 + out15_d out14_d out13_d out12_d out11_d out10_d out9_d out8_d out7_d out6_d out5_d out4_d out3_d out2_d out1_d out0_d] sequencer_adc
 .model sequencer_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * Run the RTL in Icarus
 * Bus bits enter and leave most significant first. The delay stands for the
 * clock-to-output time of the synthesised flops.
-asequencer [clk_d rst_n_d start_d eval_d code3_d code2_d code1_d code0_d
+asequencer [clk_d rst_n_d power_good_d start_d eval_d code3_d code2_d code1_d code0_d
 + out15_d out14_d out13_d out12_d out11_d out10_d out9_d out8_d out7_d out6_d out5_d out4_d out3_d out2_d out1_d out0_d]
 + [saen_d capture_d isolate_d stress_d rail_on_d
 + resp15_d resp14_d resp13_d resp12_d resp11_d resp10_d resp9_d resp8_d

@@ -6,15 +6,15 @@
 .include "hcipuf_column_wires.spice"
 .include "../cells/hcisa_cell.spice"
 
-.subckt hcipuf_column in1 in2 saen_in capture_in isolate_in stress_in rail_on
+.subckt hcipuf_column in1 in2 saen_in capture_in isolate_in stress_in rail_on power_good
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + vdd vddh vstress vss
 
 * Column blocks
-xdrv saen_in capture_in isolate_in stress_in saen_drive capture_drive isolate_drive stress_drive
-+ vdd vss hcipuf_drivers
-xclamp safe_h_drive vdd vddh vss hcipuf_power_clamp
-xgate rail_on safe_h vrail_drive vdd vddh vstress vss hcipuf_stress_gate
+xdrv saen_in capture_in isolate_in stress_in rail_up power_good
++ saen_drive capture_drive isolate_drive stress_drive vdd vss hcipuf_drivers
+xclamp safe_h_drive power_good vdd vddh vss hcipuf_power_clamp
+xgate rail_on safe_h vrail_drive rail_up vdd vddh vstress vss hcipuf_stress_gate
 xwires saen_drive saen capture_drive capture isolate_drive isolate stress_drive stress
 + safe_h_drive safe_h vrail_drive vrail vss hcipuf_column_wires
 

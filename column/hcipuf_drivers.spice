@@ -1,6 +1,7 @@
 * Column control drivers
 
-.subckt hcipuf_drivers saen_in capture_in isolate_in stress_in saen capture isolate stress vdd vss
+.subckt hcipuf_drivers saen_in capture_in isolate_in stress_in rail_up power_good
++ saen capture isolate stress vdd vss
 
 * saen carries the tail and four reset gates of every element (about 0.3 pF
 * with the line), so it gets the largest buffer.
@@ -10,17 +11,25 @@ xsaen saen_in vss vss vdd vdd saen sky130_fd_sc_hd__buf_16
 xcapture capture_in vss vss vdd vdd capture sky130_fd_sc_hd__buf_8
 xisolate isolate_in vss vss vdd vdd isolate sky130_fd_sc_hd__buf_8
 
-* hold stress for 1.3 ns after stress_in falls
-* A reset or a loss of VDD clears rail_on and stress together. The hold keeps
-* each element on its stressed side until the rail gate has discharged vrail,
-* so that neither drain of an element sees the rail once both switches close.
-* The dlygate cells were tried first and pushed their inner nodes up to 0.4 V
-* below ground on a fast input edge, which is 2.2 V across a thin device.
-xdelay1 stress_in vss vss vdd vdd stress_delay1 sky130_fd_sc_hd__dlymetal6s6s_1
-xdelay2 stress_delay1 vss vss vdd vdd stress_delay2 sky130_fd_sc_hd__dlymetal6s6s_1
-xdelay3 stress_delay2 vss vss vdd vdd stress_delay3 sky130_fd_sc_hd__dlymetal6s6s_1
-xdelay4 stress_delay3 vss vss vdd vdd stress_delay4 sky130_fd_sc_hd__dlymetal6s6s_1
-xhold stress_in stress_delay4 vss vss vdd vdd stress_hold sky130_fd_sc_hd__or2_1
+* hold stress until the rail is discharged
+* A reset or a loss of VDD clears rail_on and stress together. The gate
+* below keeps stress high while the stress gate reports vrail up, so each
+* element holds its stressed side until the rail is discharged, and neither
+* drain of an element sees the rail once both switches close. With
+* stress_hold low the AND term stays low, so a rail that is up without stress
+* never raises stress, and power_good keeps it clear while VDD comes up.
+* It is made of thick devices, because the stack nodes of a kit a21o kicked
+* 0.27 V beyond the rails at the stress_in edge, 2.07 V across a thin device.
+xhold_p1 hold_mid stress_in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_p2 hold_b stress_hold hold_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_p3 hold_b rail_up hold_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_p4 hold_b power_good hold_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n1 hold_b stress_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n2 hold_b stress_hold hold_n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n3 hold_n2 rail_up hold_n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n4 hold_n3 power_good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_p5 stress_hold hold_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n5 stress_hold hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xstress stress_hold vss vss vdd vdd stress sky130_fd_sc_hd__buf_8
 
 .ends hcipuf_drivers

@@ -1,6 +1,6 @@
 * Column stress-rail gate
 
-.subckt hcipuf_stress_gate rail_on safe_h vrail vdd vddh vstress vss
+.subckt hcipuf_stress_gate rail_on safe_h vrail rail_up vdd vddh vstress vss
 
 * invert rail_on in the core domain
 xinv_p rail_off rail_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -40,11 +40,53 @@ xon_p on_h off_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as
 xheader_off header_g on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xheader_on header_g on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* discharge vrail while the rail is off
-* Wide, to hold vrail near ground while 32 stress switches turn on at once.
-xdrain_p discharge_g on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdrain_n discharge_g on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sense the header gate
+* The strong PMOS puts the trip near 0.8 VDDH, where the header is off
+* against VSTRESS at either end of the VDDH range.
+xheader_sense_p header_off_b header_g vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xheader_sense_n header_off_b header_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* discharge vrail only while the header is off
+* The NOR opens the discharge device once on_h is low and the header gate is
+* up, so VSTRESS never feeds the discharge device through a header that is
+* still turning off. The long pull-downs close it over about 10 ns at rail-on,
+* so its channel charge leaves through the device itself and does not kick
+* the floating rail below ground.
+xdrain_p1 drain_mid on_h vddh vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrain_p2 discharge_g header_off_b drain_mid vddh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrain_n1 discharge_g on_h vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdrain_n2 discharge_g header_off_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdischarge vrail discharge_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* report the rail at VDD level
+* rail_up holds the column's stress line until the rail is discharged. The
+* long PMOS puts the trip of the thick inverter near 0.7 V.
+xlow_p rail_low vrail vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlow_n rail_low vrail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_p rail_up rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xup_n rail_up rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* hold the rail against its coupled edges
+* The 32 switch gates of the column fall together at every isolate edge, and
+* the header and switch junctions tie vrail to the VDDH well while VDDH ramps.
+* Against about 0.4 pF of its own, vrail followed both by 0.3 V to 1 V. The
+* 3.6 pF of MIM over the gate cuts that ninefold and costs the header about
+* 50 uA while the rail rises.
+xrail_cap0 vrail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrail_cap1 vrail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* decouple VSTRESS and VDDH at the header
+* The tester's force line is some 10 nH. Against the 0.3 pF of the header
+* sources alone it rings near 3 GHz with 200 ohm, so the 3.5 mA that stops at
+* rail-off would lift the pin by 0.7 V. The 3.6 pF brings that to 50 ohm and
+* 0.18 V, and its 48 ohm series poly damps the ring within a period or two.
+* The VDDH pair holds VDDH against the current of 32 shifters that switch
+* together, which the VDDH well passes on to VSTRESS.
+xvstress_damp vstress vstress_cap sky130_fd_pr__res_generic_po w=2 l=2
+xvstress_cap0 vstress_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvstress_cap1 vstress_cap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvddh_cap0 vddh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvddh_cap1 vddh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * header from VSTRESS, 24 x 20 um
 * Sized for 3.5 mA (16 elements at the fast corner) with a drop of about

@@ -8,6 +8,7 @@ module hcipuf_sequencer #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        power_good,
     input  logic        start,
     input  logic        eval,
     input  logic [3:0]  stress_code,
@@ -47,10 +48,16 @@ module hcipuf_sequencer #(
     logic                    running;
     logic                    saen_next, capture_next, isolate_next;
     logic                    stress_next, rail_on_next, busy_next;
+    logic                    reset_n;
+
+    // Hold the sequencer in reset while VDD is below the column's sense
+    // A VDD loss leaves every flop in an unknown state even with rst_n high,
+    // so power_good from the column's VDD sense resets it like rst_n does.
+    assign reset_n = rst_n & power_good;
 
     // Synchronise the release of reset
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) release_sync <= 2'b00;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) release_sync <= 2'b00;
         else        release_sync <= {release_sync[0], 1'b1};
     end
 
@@ -108,8 +115,8 @@ module hcipuf_sequencer #(
     // Every control is a flop decoded from the next state, so none can glitch.
     // rail_on also waits for stress to be high already, so the rail never
     // reaches an element before a side has been selected.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state   <= HOLD;
             count   <= '0;
             code    <= '0;
@@ -139,8 +146,8 @@ module hcipuf_sequencer #(
     // Load the response at the end of an evaluation
     // A reinforcement clears the response, so no bit leaves before the next
     // evaluation.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             response <= '0;
             valid    <= 1'b0;
         end else if (running) begin

@@ -85,7 +85,7 @@ proc write_stubs {path elements options} {
     # Column stub
     set outs {}
     for {set i 0} {$i < 16} {incr i} { lappend outs out$i }
-    append text ".subckt hcipuf_column in1 in2 saen capture isolate stress rail_on\n"
+    append text ".subckt hcipuf_column in1 in2 saen capture isolate stress rail_on power_good\n"
     append text "+ [join $outs { }] vdd vddh vstress vss\n"
     set rail_high 2.7
     if {[dict exists $options no_rail]} { set rail_high 0 }
@@ -94,15 +94,20 @@ proc write_stubs {path elements options} {
         append text "xe$i in1 in2 vss stub_element$i\n"
         append text "rout$i out$i vss 1k\n"
     }
-    foreach net {saen capture isolate stress rail_on} {
+    foreach net {saen capture isolate stress rail_on power_good} {
         append text "r$net $net vss 1k\n"
     }
+
+    # VDD draws 160 uA in the middle of the stress window and 1 mA elsewhere
+    set middle_from [expr {$rail_up + 400}]
+    set middle_to [expr {$rail_down - 400}]
+    append text "ivdd vdd vss [steps [list 0 1m $middle_from 160u $middle_to 1m]]\n"
     append text ".ends\n\n"
 
     # Sequencer stub
     set resps {}
     for {set i 0} {$i < 16} {incr i} { lappend resps resp$i }
-    append text ".subckt hcipuf_sequencer_cosim clk rst_n start eval code0 code1 code2 code3\n"
+    append text ".subckt hcipuf_sequencer_cosim clk rst_n power_good start eval code0 code1 code2 code3\n"
     append text "+ [join $outs { }] saen capture isolate stress rail_on\n"
     append text "+ [join $resps { }] valid busy vdd vss\n"
     for {set i 0} {$i < 16} {incr i} {
@@ -239,12 +244,18 @@ expect "xe5 stressed on the winning side" [regexp -line {^xe5: .*stressed N2, .*
 expect "xe9 reads back the wrong bit" [regexp -line {^xe9: .*read 0, .*, not reinforced$} $output]
 expect "xe0 offset below the staircase" [regexp -line {^xe0: .*offset before below -60 mV} $output]
 expect "xe15 offset above the staircase" [regexp -line {^xe15: .*offset before above 60 mV} $output]
+expect "VDD draws 10 uA an element during stress" \
+    [regexp -line {^VDD current during stress 160(\.0*)? uA drawn, 10(\.0*)? uA an element$} $output]
+expect "smallest offset after stress is 139 mV at xe1" \
+    [regexp -line {^smallest offset after stress 139 mV at xe1, 6\.40553 pre-stress sigma$} $output]
 
 puts "column_bench: known column in reverse order"
 set output [run_case reversed [lreverse $elements]]
 expect "reinforced_bits is 14" [near [figure $output reinforced_bits] {14} 0]
 expect "vds_selected is 2.50 and 2.65 V" [near [figure $output vds_selected] {2.50 2.65} 0.001]
 expect "vds_unselected is 0.15 V" [near [figure $output vds_unselected] {0.15} 0.001]
+expect "smallest offset after stress is 139 mV at xe14" \
+    [regexp -line {^smallest offset after stress 139 mV at xe14, } $output]
 
 puts "column_bench: busy never falls"
 set output [run_case busy_stuck $elements {busy_stuck 1}]

@@ -44,8 +44,11 @@ foreach {all first second side} $masked {
 set wanted [list "1 in1 xcell.d1" "1 xcell.d1 xcell.tail" "1 vss xcell.d1" \
     "2 in2 xcell.d2" "2 xcell.d2 xcell.tail"]
 check masks [expr {[lsort $found] eq [lsort $wanted]}] "masked pairs: $found"
-check thick_ignored [expr {[string first xheader $text] < 0 && [string first vrail $text] < 0}] \
-    "a thick device or its nets reached the list"
+set pair_lines [join [regexp -all -inline -line {^let pair = vecmax.*$} $text] \n]
+check thick_ignored [expr {[string first xheader $pair_lines] < 0 && [string first vrail $pair_lines] < 0}] \
+    "a thick device or its nets reached the pair list"
+check thick_junctions [expr {[regexp -line {^let bias = vecmax\(v\(xcol\.vrail\) - v\(vddh\)\)$} $text]}] \
+    "the header junction of vrail on the VDDH well is not watched"
 check kit_cell [expr {[string first saen_in $text] >= 0}] "the kit inverter of the column is missing"
 
 # Refuse a garbled or missing netlist
@@ -91,6 +94,10 @@ proc run_case {name waveforms {leave_out {}}} {
     set value ""
     set where ""
     set when ""
+    global junction
+    set junction {}
+    regexp -line {^junction: largest forward bias (\S+) V at (.*), (\S+) us$} $log -> bias node at
+    if {[info exists bias]} { set junction [list $bias $node $at] }
     regexp -line {^thin_oxide_max_v = (\S+)} $log -> value
     regexp -line {^oxide: largest pair overall in (.*)$} $log -> where
     if {[regexp {^(xe\d+) } $where -> element]} {
@@ -156,6 +163,32 @@ lassign [run_case mask_source [dict create xcol.xe0.xcell.g1 $side_on xcol.xe0.x
     in1 {pwl(0 0 20n 0 21n 1.9 40n 1.9 41n 0)}]] status value where
 check mask_source [expr {$status == 0 && [near $value 1.9]}] \
     "exit $status, $value V, wanted 1.9 V from the unmasked gate pairs of N1"
+
+# Junction forward bias, worst junction second and then first
+# A p junction counts above its well and an n junction below its bulk.
+puts "test_oxide_watch: junction forward bias"
+lassign [run_case junction_second [dict create xcol.xe0.xcell.tail [pulse -0.3] \
+    xcol.xe1.xcell.d1 [pulse 3.8 35] xcol.vrail [pulse 3.5 50]]] status value
+lassign $junction bias node at
+check junction_second [expr {$status == 0 && [near $bias 0.5] && $node eq "xe1.xcell.d1 on vddh"}] \
+    "exit $status, $bias V at '$node', wanted 0.5 V at xe1.xcell.d1 on vddh"
+check junction_time [expr {[string is double -strict $at] && abs($at - 0.045) < 5e-4}] \
+    "junction peak reported at '$at' us, wanted 0.045 us"
+lassign [run_case junction_first [dict create xcol.xe0.xcell.tail [pulse -0.6] \
+    xcol.xe1.xcell.d1 [pulse 3.8 35] xcol.vrail [pulse 3.5 50]]] status value
+lassign $junction bias node
+check junction_first [expr {$status == 0 && [near $bias 0.6] && $node eq "xe0.xcell.tail on vss"}] \
+    "exit $status, $bias V at '$node', wanted 0.6 V at xe0.xcell.tail on vss"
+lassign [run_case junction_column [dict create xcol.xe0.xcell.tail [pulse -0.3] \
+    xcol.xe1.xcell.d1 [pulse 3.6 35] xcol.vrail [pulse 4.0 50]]] status value
+lassign $junction bias node
+check junction_column [expr {$status == 0 && [near $bias 0.7] && $node eq "vrail on vddh"}] \
+    "exit $status, $bias V at '$node', wanted 0.7 V at vrail on vddh"
+lassign [run_case junction_reverse [dict create xcol.xe0.xcell.tail [pulse 1.5] \
+    xcol.xe1.xcell.d1 [pulse 3.0 35]]] status value
+lassign $junction bias node
+check junction_reverse [expr {$status == 0 && [near $bias 0]}] \
+    "exit $status, $bias V at '$node', wanted 0 V with every junction reverse or unbiased"
 
 # Fail on a net that is not there
 puts "test_oxide_watch: a missing net"

@@ -7,7 +7,7 @@ set cases [file join $root tests cases power_sequence]
 set build [file join $root build tests power_sequence]
 file mkdir $build
 
-# Run one case deck and return its current into VDDH, in uA
+# Run one case deck and return its peak and quiet-end currents into VDDH, in uA
 proc run_case {name} {
     global cases build root env
     set handle [open [file join $cases $name.sp]]
@@ -26,29 +26,41 @@ proc run_case {name} {
         puts "power_sequence: $name did not run"
         exit 1
     }
-    if {![regexp -line {^into_vddh_ua = (\S+)} $log -> current] || ![string is double -strict $current]} {
-        puts "power_sequence: $name printed no current"
-        exit 1
+    set currents {}
+    foreach figure {into_vddh_ua into_vddh_end_ua} {
+        if {![regexp -line "^$figure = (\\S+)" $log -> current] || ![string is double -strict $current]} {
+            puts "power_sequence: $name printed no $figure"
+            exit 1
+        }
+        lappend currents $current
     }
-    return $current
+    return $currents
 }
 
 # Check that VDD ahead of VDDH forward-biases the wells
+# The well_forward row judges the current at the end of each quiet interval
+# against 1 uA an element, so the forbidden order must miss it a hundredfold.
 set failures 0
-set current [run_case vdd_first]
-if {$current > 1000} {
-    puts "power_sequence: pass VDD first drives $current uA into VDDH"
+lassign [run_case vdd_first] peak settled
+if {$peak > 1000} {
+    puts "power_sequence: pass VDD first drives a peak of $peak uA into VDDH"
 } else {
-    puts "power_sequence: FAIL VDD first drives only $current uA into VDDH"
+    puts "power_sequence: FAIL VDD first drives a peak of only $peak uA into VDDH"
+    incr failures
+}
+if {$settled > 100} {
+    puts "power_sequence: pass VDD first still drives $settled uA into VDDH at the end of the quiet interval"
+} else {
+    puts "power_sequence: FAIL VDD first drives only $settled uA into VDDH at the end of the quiet interval"
     incr failures
 }
 
 # Check that the allowed order does not
-set current [run_case vddh_first]
-if {$current < 1} {
-    puts "power_sequence: pass VDDH first drives $current uA into VDDH"
+lassign [run_case vddh_first] peak settled
+if {$peak < 1 && abs($settled) < 1} {
+    puts "power_sequence: pass VDDH first drives a peak of $peak uA and $settled uA at the end into VDDH"
 } else {
-    puts "power_sequence: FAIL VDDH first drives $current uA into VDDH"
+    puts "power_sequence: FAIL VDDH first drives a peak of $peak uA and $settled uA at the end into VDDH"
     incr failures
 }
 

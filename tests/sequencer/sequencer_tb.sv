@@ -7,6 +7,7 @@ module sequencer_tb;
 
     logic        clk = 1'b0;
     logic        rst_n;
+    logic        power_good = 1'b1;
     logic        start = 1'b0;
     logic        eval = 1'b0;
     logic [3:0]  stress_code = 4'd11;
@@ -147,6 +148,36 @@ module sequencer_tb;
         repeat (2) @(negedge clk);
         check(isolate === 1'b1, "isolated two cycles after release");
         @(negedge clk) expect_controls(6'b000000, "idle after the abort");
+
+        $display("sequencer_tb: VDD lost during stress, rst_n held high");
+        stress_code = 4'd11;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (20) @(negedge clk);
+        check(rail_on === 1'b1, "in stress before the VDD loss");
+        #2 power_good = 1'b0;
+        #1 expect_controls(6'b001000, "VDD loss, no clock");
+        check(response === 16'h0000 && valid === 1'b0, "response and valid reset by the VDD loss");
+        repeat (3) @(negedge clk);
+        expect_controls(6'b001000, "held while VDD is low");
+        power_good = 1'b1;
+        @(negedge clk) expect_controls(6'b001000, "VDD back, edge 1");
+        @(negedge clk) expect_controls(6'b001000, "VDD back, edge 2");
+        @(negedge clk) expect_controls(6'b000000, "idle after the VDD loss");
+        repeat (40) @(negedge clk) begin
+            check(rail_on === 1'b0 && stress === 1'b0 && saen === 1'b0, "no stress resumes after the VDD loss");
+        end
+
+        $display("sequencer_tb: reinforcement after the VDD loss starts with a fresh fire");
+        reinforce(4'd0);
+
+        $display("sequencer_tb: short VDD dip releases through the synchroniser");
+        @(negedge clk) #1 power_good = 1'b0;
+        #1 expect_controls(6'b001000, "dip, no clock");
+        #1 power_good = 1'b1;
+        @(negedge clk) expect_controls(6'b001000, "after the dip, edge 1");
+        @(negedge clk) expect_controls(6'b001000, "after the dip, edge 2");
+        @(negedge clk) expect_controls(6'b000000, "idle after the dip");
 
         if (failures == 0) $display("sequencer_tb: PASS");
         else $display("sequencer_tb: FAIL, %0d failures", failures);

@@ -19,10 +19,20 @@ xcell in in saen capture isolate stress safe_h out vdd vddh vrail 0 hcisa_cell
 set num_threads=1
 save i(vvddh) v(vdd)
 tran 1n 2u
+
+* Take the peak and the current at the end of the quiet interval
 let into_vddh_ua = 1e6*vecmax(i(vvddh))
+let quiet_end = -1e30
+meas tran quiet_end avg i(vvddh) from=1.9u to=2u
+if quiet_end < -1e29
+  echo "error: no current at the end of the run"
+  quit 1
+end
+let into_vddh_end_ua = 1e6*quiet_end
 let vdd_end = v(vdd)[length(v(vdd)) - 1]
 echo "vdd_end = $&vdd_end"
 echo "into_vddh_ua = $&into_vddh_ua"
+echo "into_vddh_end_ua = $&into_vddh_end_ua"
 quit
 .endc
 .end

@@ -36,4 +36,10 @@ xe13 in1 in2 saen capture isolate stress safe_h out13 vdd vddh vrail vss hcipuf_
 xe14 in1 in2 saen capture isolate stress safe_h out14 vdd vddh vrail vss hcipuf_element
 xe15 in1 in2 saen capture isolate stress safe_h out15 vdd vddh vrail vss hcipuf_element
 
+* Hold the far end of the isolate line
+* When saen falls, x and the parked keep node of every element rise under the
+* 32 keeper gates on isolate, which lifted the line about 0.1 V above VDD at ff.
+* About 0.3 pF of MIM at the far end takes that charge.
+xisolate_cap isolate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
 .ends hcipuf_column

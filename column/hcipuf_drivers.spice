@@ -30,6 +30,11 @@ xhold_n3 hold_n2 rail_up hold_n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0
 xhold_n4 hold_n3 power_good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_p5 stress_hold hold_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_n5 stress_hold hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* hold stress_hold against the edges of hold_b
+* The thick inverter's overlap took stress_hold 0.19 V below ground at ff when
+* hold_b fell, under the thin input of the stress buffer.
+xhold_cap vss stress_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xstress stress_hold vss vss vdd vdd stress sky130_fd_sc_hd__buf_8
 
 .ends hcipuf_drivers

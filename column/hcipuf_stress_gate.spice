@@ -66,6 +66,13 @@ xlow_n rail_low vrail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 xup_p rail_up rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xup_n rail_up rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* hold rail_low against the falling rail
+* The rail falls by 2.8 V within nanoseconds at rail-off and pulled rail_low
+* 0.2 V below ground through the sense NMOS overlap, under a thin gate. A thick
+* gate capacitor of about 10 fF cuts the kick fourfold, and the slower rise of
+* rail_low only holds stress a little longer.
+xlow_cap vss rail_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * hold the rail against its coupled edges
 * The 32 switch gates of the column fall together at every isolate edge, and
 * the header and switch junctions tie vrail to the VDDH well while VDDH ramps.

@@ -5,7 +5,8 @@ The column plan was reviewed before design work by readers who had only the
 requirements and the plan. They worked concrete cases through it and reported
 the faults they could show. A second reading of the plan added R9. The table
 keeps each failing case, its severity, the fix taken and the test or run that
-covers it.
+covers it. R10 to R18 come from a reading of the first landed column, its
+netlists and benches, and its column run at tt written out for one element.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +104,91 @@ covers it.
      - oxide bench, well_forward row (at most 1 uA an element); the
        one-element power sequence test, which shows 3.16 mA into VDDH with
        VDD first and 0.38 uA with VDDH first at tt.
+   * - R10
+     - Thin oxide in the landed column. The keeper controls k1 and k2 were
+       made by thick inverters from g1 and g2, which swing to VDDH, and
+       reached 2.17 V against vss at ff with VDDH at 3.63 V. The stacked PMOS
+       of the response latch left q1 and qb1 floating (q against q1 2.00 V at
+       tt). x1 and x2 were pulled below ground at the isolate edge, and the
+       delay cells that held stress kicked their inner nodes at ff.
+     - high
+     - k is made from sel at VDD level and g through a thick stack, so no
+       VDDH edge reaches a thin gate. The response latch is two inverters
+       written by NMOS pull-downs. The polarity and select stacks have their
+       inner nodes driven. Stress is held by an interlock on the discharged
+       rail (rail_up from the stress gate) in thick devices, and the delay
+       cells are gone. MIM capacitors hold vrail, VDDH and VSTRESS.
+     - oxide bench at tt, slow and fast, both ends of the VDDH range
+       (oxide_safety row).
+   * - R11
+     - well_forward took the peak current into VDDH, which counted the charge
+       that kicked nodes (g1 and g2 0.24 V above VDDH when saen falls) return
+       as if a junction were forward-biased: 27 to 70 uA an element with no
+       supply order at fault.
+     - medium
+     - The judged figure is the current into VDDH an element at the end of
+       each quiet interval. The peak and the largest junction forward bias
+       are printed beside it and not judged. Thick capacitors on g and h
+       halve the kicks, and the rail capacitors stop vrail following the
+       switch gates below ground.
+     - oxide bench (well_forward row); the power sequence test, whose
+       VDD-first case must fail the judged figure by a wide margin.
+   * - R12
+     - start_up at ff (1.31 uA an element) counted displacement current of
+       the header junctions during the bench's 0.5 us VSTRESS ramp.
+     - medium
+     - The power sequence states the fastest VDDH and VSTRESS ramps that the
+       column accepts (2 us each), and the oxide bench ramps exactly that
+       fast. The peak counts.
+     - oxide bench (start_up row).
+   * - R13
+     - At ff with VDDH at 2.97 V the oxide run stopped on its own check,
+       because the VDD loss came before the slowly rising rail was up.
+     - medium
+     - The abort and the VDD loss come tens of cycles into a stress, after
+       the rail is up at every corner and both ends of VDDH. A run that
+       prints no figure fails.
+     - oxide bench at every corner.
+   * - R14
+     - The 12 um stress switch was sized behind the element bench's 300 ohm
+       header stand-in and was the largest load on d1 and d2 (decision time
+       2.35 ns at slow on the schematic).
+     - medium
+     - The switch is 10 um in two fingers around one shared drain, sized
+       from one sixteenth of the column's own header.
+     - decision bench at slow on the schematic (decision_time row) and on
+       the extracted element (hcisa_cell configuration).
+   * - R15
+     - A VDD loss during stress that recovers with rst_n high left the
+       sequencer and the polarity latches in arbitrary states, and the rail
+       could return within a cycle on a random side.
+     - high
+     - The power clamp gives power_good at VDD level, and the sequencer ANDs
+       it into its asynchronous reset. A stress needs a fresh fire and
+       capture.
+     - oxide bench, VDD lost and restored with rst_n high while the rail
+       must stay down; the sequencer's own test.
+   * - R16
+     - At rail-off the discharge device turned on while the header gate was
+       still climbing, so VSTRESS fed the discharge device for a moment
+       (1.37 mA against 0.94 mA steady at tt, 2.2 mA pushed back).
+     - low
+     - Break before make: the discharge device opens only once the header
+       gate is sensed off. VSTRESS is decoupled at the header through a
+       damping resistor.
+     - oxide bench with an inductive force line on VSTRESS, peak current and
+       pin voltage at every rail edge.
+   * - R17
+     - The order VDDH, VSTRESS, then VDD was never run, so start_up was
+       never measured with VSTRESS present while VDD passes the clamp's trip.
+     - medium
+     - The oxide bench runs that order at both ends of VDDH.
+     - oxide bench (start_up row).
+   * - R18
+     - The drain reset's series device was gated at VDD level, so a stressed
+       drain near 2.7 V lifted the reset node above VDD + Vtp and conducted
+       into VDD.
+     - low
+     - The series device is gated by h1 or h2 at VDDH level, high on every
+       isolated or selected side.
+     - column bench, VDD current during stress printed.

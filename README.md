@@ -99,14 +99,18 @@ PRESCALE is 30 in silicon (10.7 s a step at 100 MHz, so code 11 gives 129 s of s
 Every drain reset PMOS of an element has its source on VDD and its n-well on VDDH, and the stress switches and the header have their n-wells on VDDH too. You must therefore keep VDD at most VDDH + 0.3 V and VSTRESS at most VDDH + 0.3 V at all times, at power-up and at power-down:
 
 1. Raise VDDH first, or raise VDD and VDDH together with VDD never above VDDH + 0.3 V.
-2. Raise VSTRESS only after VDDH is up, and only for the reinforcement.
+2. Raise VSTRESS only after VDDH is up, and only for the reinforcement. VSTRESS may come up before or after VDD.
 3. Power down in the reverse order: VSTRESS, then VDD, then VDDH.
 
-The power clamp holds every element isolated, the stress header off and the rail discharged while VDD is below about 1 V, so the loss of VDD during a stress is survived. The oxide bench runs both allowed orders and prints the current that flows back into VDDH (a forward-biased well), which must stay at most 1 uA an element.
+VDDH and VSTRESS must each take at least 2 us from 0 V to full (about 1.8 V/us for VDDH and 1.4 V/us for VSTRESS). The column holds 3.6 pF of MIM decoupling on each of VDDH, VSTRESS and the stress rail, and a faster ramp charges it through the header and well junctions as start-up current. The oxide bench ramps exactly this fast.
+
+The power clamp holds every element isolated, the stress header off and the rail discharged while VDD is below about 1.1 V. It also gives power_good to the sequencer, which stays in reset while power_good is low, so a loss of VDD during a stress ends the stress even when rst_n stays high. After VDD returns, a new reinforcement starts again from a fresh fire and capture.
+
+The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, then VSTRESS; VDDH, VDD, VSTRESS) and judges the current that flows back into VDDH at the end of each quiet interval, at most 1 uA an element. It prints the peak current and the largest forward bias of any junction beside it, unjudged.
 
 ## Reinforcement sequence
 
-A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock.
+A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock. Stress to the elements falls only once the stress gate reports the rail discharged (rail_up low), so an abort by reset or by the loss of VDD reaches the isolated state with both drains grounded.
 
 ## Aging model
 
@@ -117,12 +121,14 @@ Hot-carrier stress is not in the kit's models, so the benches model it. The thre
 | Folder | Contents |
 |---|---|
 | cells/ | hcisa_cell and its parts, one subcircuit a file, and the estimated wire loads |
+| layout/ | Magic Tcl that draws hcisa_cell from the kit's device generators |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | column/ | stress gate, power clamp, drivers, element wrapper, column netlist and its wire loads |
 | rtl/ | hcipuf_sequencer |
 | benches/ | ngspice decks, the sequencer's d_cosim wrapper, the aging wrapper |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| signoff/ | the sign-off configurations of the column and of the drawn element, the copies of the locked limits, the pending list |
 | tests/ | the project's own tests, planted faults (tests/faults), test inputs (tests/cases) |
-| doc/ | the design review table and the notes on design failures (doc/notes) |
+| doc/ | the design review table, the crossings, the layout picture and the notes on design failures (doc/notes) |
 
 ## Open items
 

@@ -31,30 +31,39 @@ The circuit is hand-written SPICE on the kit's devices, the sequencer is synthes
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/hcipuf.toml BENCH --corner CORNER` on the schematic (estimated wire loads and junction areas included), run while the column was designed. The CI run repeats all of them in `signoff run`. Nothing is extracted yet, and the column model does not exist yet.
+Every figure below comes from the CI run of `signoff run` on a clean clone of the commit that added the oxide capacitors of the column, on the schematic of the column (estimated wire loads and junction areas included) unless the source says extracted. The column configuration still simulates the schematic element, because the drawn element misses its decision time, so the rows that the specification states on the extracted element are also judged on the schematic there. The column model does not exist yet.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | function_tt | 16 of 16 | 16 and 16 | column, tt, 2 mismatch samples | schematic |
 | function | 16 of 16 | 16 at every corner | column, tt, slow and fast, 2 samples each | schematic |
-| stress_vds_selected | 2.4 to 2.9 V | 2.705 to 2.726 V (tt), 2.784 to 2.792 V (slow), 2.580 to 2.606 V (fast) | column, 2 samples each | schematic |
-| stress_vds_unselected | at most 0.2 V | 9.6 mV (tt), 3.3 mV (slow), 15.8 mV (fast) | column, 2 samples each | schematic |
+| stress_vds_selected | 2.4 to 2.9 V | 2.692 to 2.714 V (tt), 2.783 to 2.791 V (slow), 2.554 to 2.582 V (fast) | column, 2 samples each | schematic |
+| stress_vds_unselected | at most 0.2 V | 9.7 mV (tt), 3.2 mV (slow), 15.8 mV (fast) | column, 2 samples each | schematic |
 | polarity_capture | at least 63 of 64 | 64 of 64 | element_mc, tt, 64 samples | schematic |
-| offset_sigma (stretch) | at least 20 mV | 21.7 mV | element_mc, tt, 64 samples | schematic |
-| systematic_offset | at most 0.2 sigma | 0.0006 sigma (0.015 mV against 25.8 mV) | systematic, tt | schematic (the row asks for the extracted cell) |
-| decision_time | at most 3 ns | 2.35 ns | decision, slow | schematic (the row asks for the extracted cell) |
-| energy | at most 200 fJ | 173.6 fJ (worse of the two output polarities) | energy, tt | schematic |
-| oxide_safety | at most 1.98 V | 1.996 and 2.018 V (tt), 1.871 and 1.891 V (slow), 2.167 V (fast, VDDH 3.63 V), unmet | oxide, VDDH 2.97 and 3.63 V | schematic |
-| start_up | at most 1 uA an element | 0.80 and 0.73 uA (tt), 0.43 and 0.53 uA (slow), 1.31 uA (fast, VDDH 3.63 V), unmet at fast | oxide, VDDH 2.97 and 3.63 V | schematic |
-| well_forward | at most 1 uA an element | 50.1 and 49.3 uA (tt), 27.3 and 26.9 uA (slow), 70.2 uA (fast, VDDH 3.63 V), unmet | oxide, VDDH 2.97 and 3.63 V | schematic |
+| offset_sigma (stretch) | at least 20 mV | 22.0 mV | element_mc, tt, 64 samples | schematic |
+| systematic_offset | at most 0.2 sigma | 0.0008 sigma | systematic, tt | schematic (the row asks for the extracted element) |
+| decision_time | at most 3 ns | 2.20 ns | decision, slow | schematic |
+| decision_time | at most 3 ns | 4.63 ns, unmet | decision, slow, hcisa_cell configuration | extracted |
+| energy | at most 200 fJ | 177.6 fJ (worse of the two output polarities) | energy, tt | schematic |
+| oxide_safety | at most 1.98 V | 1.922 and 1.923 V (tt), 1.774 and 1.802 V (slow), 2.076 and 2.077 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V | schematic |
+| start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.436 and 0.434 uA (slow), 0.390 and 0.389 uA (fast) | oxide, VDDH 2.97 and 3.63 V | schematic |
+| well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | schematic |
 | error_rate, zero_errors, model_agreement | | not built | | model |
 | logic_bench, reset_test, slacks, route_violations | | not built | | logic |
 
-In the column run at tt the stress step lasts 1.92 us at PRESCALE 4 (129 s). The stress gate raises the rail slowly, so the rail is above 1 V for 1.76 us, which models 118 s, and the stressed device of every element gains about 149 mV. The pre-stress offsets of the two samples lie between -49 and +47 mV, so after stress every offset lies beyond plus or minus 145 mV in its own direction.
+In the column run at tt the stressed device of every element gains about 149 mV, and the smallest offset after stress is 149 mV, about 6.9 times the pre-stress sigma (`signoff sim signoff/hcipuf.toml column --corner tt`). In the same run the column draws 0.58 uA from VDD during stress, 0.036 uA an element, because the drain reset's series device is gated at VDDH.
 
-An evaluation whose held response bit changes costs 228 fJ an element at tt, because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one, as at the first evaluation after power-up. The energy row takes the worse of the two repeated polarities.
+An evaluation whose held response bit changes costs 235 fJ an element at tt, because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one, as at the first evaluation after power-up. The energy row takes the worse of the two repeated polarities.
 
-Three rows are unmet and stand in `signoff/pending`. In oxide_safety the response latch (q against q1) at the first firing and the latch-side node x1 against its keeper gate at the isolate edge reach 1.996 to 2.018 V at tt, and the stress driver's delay cells add to that at fast. In well_forward the shifter outputs g1 and g2 are lifted about 0.24 V above VDDH through the overlap of the isolation devices when saen falls, and the shifter's hold PMOS returns that charge into VDDH as a peak of 27 to 70 uA an element. No supply order causes it. start_up is met at tt and slow and missed at fast (1.31 uA). At fast with VDDH 2.97 V the oxide bench stops on its own check, because the rail reaches only 2.08 V before the loss of VDD, so that point prints no figure.
+oxide_safety is unmet at fast and stands in `signoff/pending`. The drivers' stress_hold node reaches 2.077 V against VDD as stress rises, and every element's d2 reaches 2.034 V against vss as the sequencer leaves reset with saen low. The oxide bench also prints, unjudged, the peak current into VDDH and the largest junction forward bias. In the oxide runs made with `signoff sim` just before the last capacitor change, the peak was 17 to 42 uA an element (charge returned at mode edges), and at every rail-off the VSTRESS pin, fed through 10 nH and 1 ohm, stayed at most 3.01 V (fast, VDDH 3.63 V).
+
+## Element layout
+
+`make layout` draws hcisa_cell with Magic from the kit's device generators into build/layout, and `signoff run signoff/hcisa_cell.toml` judges it. The element is 2599.6 um2 (about 36 um wide and 72 um tall). It is clean in Magic's full rules and in KLayout's deck, matches its schematic in LVS, and its capacitance-only extraction holds 349.6 fF of wiring. The input pair stands mirrored at the centre between lvt dummies, every pair of the element is mirrored about the same axis, and the thick devices sit in their own guard-ringed wells with every thick PMOS well on VDDH. The stress switch has two fingers around one shared drain.
+
+![Element layout](doc/hcisa_cell_layout.png)
+
+The extracted element misses the decision time (4.63 ns at slow), because the channel-routed wiring puts 5 to 9 fF on out1, out2, x1, x2, d1, d2 and the response latch nodes, three to four times the estimate. For the same reason an extracted evaluation costs 392 fJ at tt. The core must be redrawn compactly around the latch pair before the column configuration can simulate the extracted element.
 
 ## Getting started
 
@@ -72,7 +81,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone with an empty HOME it took 1412 s of wall time on 8 cores, of which the sign-off's spec check took 1228 s and its planted fault 141 s. Its last line was `SIGNOFF OPEN`, with every failing item on the pending list.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone with an empty HOME it took 2298 s of wall time on 8 cores, of which the column's spec check took 2079 s and its planted fault 166 s. Its last line was `SIGNOFF OPEN`, with every failing item on the pending list.
 
 ## Column ports
 

@@ -327,8 +327,8 @@ end
 echo "response = 0x$word"
 
 * Compare the smallest offset after stress with the spread before it
-* The 21.7 mV is the pre-stress offset sigma of element_mc at tt, 64 samples.
-let after_sigma = after_min/21.7
+* The 22.0 mV is the pre-stress offset sigma of element_mc at tt, 64 samples.
+let after_sigma = after_min/22.0
 echo "smallest offset after stress $&after_min mV at xe$&after_min_element, $&after_sigma pre-stress sigma"
 
 * Print the figures, or stop the run without them

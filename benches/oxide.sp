@@ -256,6 +256,10 @@ while edge le 3
   meas tran drawn min i(vvstress) from=$&rise_from to=$&rise_to
   meas tran returned max i(vvstress) from=$&rise_from to=$&rise_to
   meas tran pin_high max v(vstress) from=$&rise_from to=$&rise_to
+  if drawn < -1e29 or returned < -1e29 or pin_high < -1e29
+    echo "error: no VSTRESS reading at rail edge $&edge rising"
+    quit 1
+  end
   let drawn_ma = -1e3 * drawn
   let returned_ma = 1e3 * returned
   let edge_us = 1e6 * rail_rise
@@ -263,9 +267,16 @@ while edge le 3
   if pin_high > pin_limit
     echo "rail edge $&edge rises with the VSTRESS pin above VDDH + 0.3 V"
   end
+  let drawn = missing
+  let returned = missing
+  let pin_high = missing
   meas tran drawn min i(vvstress) from=$&fall_from to=$&fall_to
   meas tran returned max i(vvstress) from=$&fall_from to=$&fall_to
   meas tran pin_high max v(vstress) from=$&fall_from to=$&fall_to
+  if drawn < -1e29 or returned < -1e29 or pin_high < -1e29
+    echo "error: no VSTRESS reading at rail edge $&edge falling"
+    quit 1
+  end
   let drawn_ma = -1e3 * drawn
   let returned_ma = 1e3 * returned
   let edge_us = 1e6 * rail_fall

@@ -247,7 +247,7 @@ expect "xe15 offset above the staircase" [regexp -line {^xe15: .*offset before a
 expect "VDD draws 10 uA an element during stress" \
     [regexp -line {^VDD current during stress 160(\.0*)? uA drawn, 10(\.0*)? uA an element$} $output]
 expect "smallest offset after stress is 139 mV at xe1" \
-    [regexp -line {^smallest offset after stress 139 mV at xe1, 6\.40553 pre-stress sigma$} $output]
+    [regexp -line {^smallest offset after stress 139 mV at xe1, 6\.31818 pre-stress sigma$} $output]
 
 puts "column_bench: known column in reverse order"
 set output [run_case reversed [lreverse $elements]]

@@ -6,6 +6,7 @@ array set option [list \
     -column [file join $root column hcipuf_column.spice] \
     -element [file join $root column hcipuf_element.spice] \
     -kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
+    -flat hcisa_cell \
     -out [file join $root benches oxide_watch.sp]]
 foreach {key value} $argv {
     if {![info exists option($key)]} {
@@ -93,9 +94,12 @@ proc need_kit {name} {
 # Walk the hierarchy and collect thin devices as {path d g s b}
 # Every transistor, thin or thick, also adds its two junctions as
 # {node bulk type}, type n or p.
-proc walk {name path map} {
-    global subckt ports thin thick passive devices junctions
+# Inside a drawn cell (-flat) the extracted netlist is flat, so a net of a
+# part is named as Magic's match names it (xisolation.k1 becomes xisolation_k1).
+proc walk {name path map {separator .}} {
+    global subckt ports thin thick passive devices junctions option
     need_kit $name
+    set inside [expr {$separator eq "_" || $name eq $option(-flat)}]
     foreach item $subckt($name) {
         lassign $item label nodes child
         set nets {}
@@ -105,7 +109,7 @@ proc walk {name path map} {
             } elseif {$node in {0 gnd}} {
                 lappend nets 0
             } else {
-                lappend nets $path.$node
+                lappend nets $path$separator$node
             }
         }
         if {$child in $thin || $child in $thick} {
@@ -115,7 +119,7 @@ proc walk {name path map} {
             foreach node [list $d $s] {
                 if {$node ne $b} { lappend junctions [list $node $b $type] }
             }
-            if {$child in $thin} { lappend devices [concat [list $path.$label] $nets] }
+            if {$child in $thin} { lappend devices [concat [list $path$separator$label] $nets] }
         } elseif {$child in $passive} {
             continue
         } elseif {[string match sky130_fd_pr__* $child]} {
@@ -127,7 +131,11 @@ proc walk {name path map} {
             }
             set inner {}
             foreach port $ports($child) net $nets { dict set inner $port $net }
-            walk $child $path.$label $inner
+            if {$inside} {
+                walk $child $path$separator$label $inner _
+            } else {
+                walk $child $path.$label $inner
+            }
         }
     }
 }

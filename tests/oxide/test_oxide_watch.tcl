@@ -18,11 +18,11 @@ proc check {name condition detail} {
     }
 }
 
-proc generate {column out} {
+proc generate {column out {flat hcisa_cell}} {
     global root cases
     return [catch {exec tclsh [file join $root benches oxide_watch.tcl] \
         -column $column -element [file join $cases wrapper.spice] \
-        -kit [file join $cases kit.spice] -out $out 2>@1} message]
+        -kit [file join $cases kit.spice] -flat $flat -out $out 2>@1} message]
 }
 
 # Generate the fixture watch list
@@ -50,6 +50,18 @@ check thick_ignored [expr {[string first xheader $pair_lines] < 0 && [string fir
 check thick_junctions [expr {[regexp -line {^let bias = vecmax\(v\(xcol\.vrail\) - v\(vddh\)\)$} $text]}] \
     "the header junction of vrail on the VDDH well is not watched"
 check kit_cell [expr {[string first saen_in $text] >= 0}] "the kit inverter of the column is missing"
+
+# Name the nets inside the element's parts as its extracted netlist does
+puts "test_oxide_watch: inner net names"
+check flat_names [expr {[string first {xcell.xout_mid} $text] >= 0 && [string first {xcell.xout.mid} $text] < 0}] \
+    "the buffer's inner net is not named xcell.xout_mid"
+set hierarchical [file join $build hierarchical.sp]
+generate [file join $cases column.spice] $hierarchical ""
+set handle [open $hierarchical]
+set other [read $handle]
+close $handle
+check hierarchical_names [expr {[string first {xcell.xout.mid} $other] >= 0 && [string first {xcell.xout_mid} $other] < 0}] \
+    "without -flat the buffer's inner net is not named xcell.xout.mid"
 
 # Refuse a garbled or missing netlist
 puts "test_oxide_watch: feeding a garbled and a missing netlist"
@@ -135,6 +147,11 @@ lassign [run_case worst_column [dict create xcol.xe0.xcell.tail [pulse 0.7] \
     xcol.xe1.xcell.tail [pulse -0.9 35] saen_in [pulse 1.9 50]]] status value where
 check worst_column [expr {$status == 0 && [near $value 1.9] && ![string match "xe*" $where]}] \
     "exit $status, $value V in '$where', wanted 1.9 V in the column blocks"
+
+lassign [run_case worst_inner [dict create xcol.xe1.xcell.xout_mid [pulse 1.6] \
+    xcol.xe0.xcell.tail [pulse 0.7 35]]] status value where
+check worst_inner [expr {$status == 0 && [near $value 1.6] && [string match "xe1 *" $where]}] \
+    "exit $status, $value V in '$where', wanted 1.6 V in xe1 from the buffer's inner net"
 
 # Mask the stressed input device only while its own side is stressed
 # Side 1 is stressed from 10 ns to 60 ns, d1 reaches 2.6 V inside that window

@@ -11,7 +11,10 @@ xS1 d1 g1 vrail vddh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
 xS2 d2 g2 vrail vddh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5
 .ends hcisa_cell
 
+* a buffer with an inner net, which the extracted element names xout_mid
 .subckt inverter y a vdd vss
-xP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-xN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xP1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xN1 mid a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xP2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xN2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends inverter

@@ -53,7 +53,6 @@ both {
 
     device output_n1    nfet_01v8 0.42 0.15 1 -2.0 0 up {set out1 vss}
     device output_p1    pfet_01v8 0.42 0.15 1 -2.0 $gap down {set out1 vdd}
-    device polarity_n4  nfet_01v8 0.64 0.15 1 -2.0 -1.2 up {w2 out1 vss}
 
     # Drain isolation and footer
     device isolation_n1 nfet_g5v0d10v5 1 0.5 1 -1.425 $island_bottom down {d1 g1 x1}
@@ -74,8 +73,9 @@ both {
 # Columns C to J continue the core rows outwards at a 1.3 um pitch. Each
 # column takes its gate through the free lane on its outer side.
 both {
-    device polarity_n3  nfet_01v8 0.64 0.15 1 -3.2 0 up {p2 capture w2}
-    device polarity_n9  nfet_01v8 0.42 0.15 1 -3.2 -1.53 down {vss idle w2}
+    device polarity_n4  nfet_01v8 0.64 0.15 1 -3.2 0 up {w2 out1 vss}
+    device polarity_n9  nfet_01v8 0.42 0.15 1 -3.2 -1.53 down {w2 idle vss}
+    device polarity_n3  nfet_01v8 0.64 0.15 1 -3.2 -2.99 down {p2 capture w2}
     device isolation_n10 nfet_01v8 0.42 0.15 1 -4.5 0 up {hold1 sel1b vss}
     device isolation_p3 pfet_01v8 0.42 0.15 1 -4.5 $gap down {k1 sel1b vdd}
     device select_n5    nfet_01v8 0.42 0.15 1 -5.8 0 up {sel1 sel1b vss}
@@ -134,11 +134,10 @@ both {
 
     # out1 to the set inverter and the polarity write device
     wire out1 m1 [list -0.59 $middle -1.405 $middle] 0.16
-    wire out1 m1 [list -1.405 $middle -1.405 -0.96]
-    gate polarity_n4 mcon -1.405 -0.96
     wire out1 m1 [list -1.405 $middle -1.78 $middle] 0.16
     contact out1 mcon -1.78 $middle
-    wire out1 li [list -1.78 $middle -2.0 $middle]
+    wire out1 li [list -1.78 $middle -3.2 $middle]
+    rect li -3.365 0.19 -3.035 [expr {$middle + 0.085}] out1
 
     # x1 from the isolation device through the keepers to the latch,
     # then on metal2 to the x reset above the latch PMOS
@@ -242,17 +241,17 @@ contact saen via2 0 [expr {$upper_n - 1.0}]
 # Side logic wiring
 both {
     # Polarity write stack on w2
-    wire w2 m1 {-2.98 -0.7 -2.98 -1.335} 0.23
-    wire w2 m1 {-2.98 -1.0 -2.22 -1.0 -2.22 -1.3} 0.23
+    wire w2 m1 {-3.42 -0.7 -3.42 -2.0 -2.98 -2.0 -2.98 -2.45} 0.23
+    wire vss m1 {-2.98 -0.7 -2.98 -1.2} 0.23
+    wire vss m1 {-2.98 -0.9 -1.78 -0.9} 0.23
     gate polarity_n3 mcon -3.85 [py polarity_n3 g]
     wire capture m1 [list -3.85 [py polarity_n3 g] -3.85 -1.1]
     contact capture via1 -3.85 -1.1
     wire capture m2 {-3.85 -1.1 0 -1.1}
-    gate polarity_n9 lim3 -2.62 -2.9
-    wire idle m3 [list -2.62 -2.9 -2.62 [expr {$upper_n - 1.5}]]
-    contact idle via2 -2.62 [expr {$upper_n - 1.5}]
-    drop polarity_n3 l -0.32 m1m2
-    wire vss m1 {-3.42 -1.6 -3.42 -4.4} 0.23
+    gate polarity_n9 lim3 -2.5 -2.9
+    wire idle m3 [list -2.5 -2.9 -2.5 [expr {$upper_n - 1.5}]]
+    contact idle via2 -2.5 [expr {$upper_n - 1.5}]
+    contact p2 via2 -3.42 -0.25
 
     # Gate pads of each column joined across the gap
     foreach {name x} {isolation_n10 -4.5 select_n5 -5.8 select_n3 -7.1 select_n4 -8.4 select_n1 -9.7 select_n2 -11.0} {
@@ -261,7 +260,7 @@ both {
 
     # Column gates down their lanes
     foreach {name lane y} {isolation_n10 -5.15 -1.7 select_n5 -6.45 -1.7 select_n3 -7.75 -2.165
-            select_n1 -10.35 -0.68 select_n2 -11.65 -0.32} {
+            select_n1 -10.35 -0.68 select_n2 -11.65 -0.25} {
         set net [net_of $name g]
         gate $name mcon $lane $middle
         wire $net m1 [list $lane $middle $lane $y]
@@ -271,8 +270,8 @@ both {
     wire a1 m1 [list -9.05 $middle -9.05 2.45]
     contact a1 via1 -9.05 2.45
     gate select_p11 mcon -12.95 [py select_p11 g]
-    wire p2 m1 [list -12.95 [py select_p11 g] -12.95 -0.32]
-    contact p2 via1 -12.95 -0.32
+    wire p2 m1 [list -12.95 [py select_p11 g] -12.95 -0.25]
+    contact p2 via1 -12.95 -0.25
 
     # Output straps across the gap
     wire sel1 m1 [list -6.02 -0.1 -6.02 [expr {$gap + 0.1}]] 0.23
@@ -293,7 +292,7 @@ both {
     drop select_n2 r -2.9
     wire n1 m2 {-9.92 -2.9 -13.6 -2.9}
     wire stress m2 {-10.35 -0.68 0 -0.68}
-    wire p2 m2 {-3.42 -0.32 -12.95 -0.32}
+    wire p2 m2 {-3.42 -0.25 -12.95 -0.25}
 
     # Upper buses
     drop select_p3 l 2.1
@@ -317,8 +316,9 @@ both {
     foreach {name key} {isolation_n10 r select_n5 r select_n4 r select_n2 l} {
         drop $name $key -3.4 mcon
     }
-    wire vss m1 {-4.28 -3.4 -3.42 -3.4}
-    strip psub vss -14.2 -4.1 -3.4
+    wire vss m1 {-4.28 -3.4 -4.28 -4.4 -3.9 -4.4} 0.23
+    tap vss -3.9 -4.4
+    strip psub vss -14.2 -4.2 -3.4
 }
 
 # Upper rows
@@ -338,9 +338,8 @@ both {
     # Polarity storage drains, supplies and the p2 riser to the side logic
     wire p2 m1 [list -3.42 [expr {$upper_n - 1.4}] -3.42 [expr {$upper_n + $gap + 0.1}]] 0.23
     contact p2 m1m3 -3.42 [expr {$upper_n - 1.4}]
-    contact p2 m1m3 -3.42 0.35
-    wire p2 m1 {-3.42 0.35 -3.42 -0.1} 0.23
-    wire p2 m3 [list -3.42 [expr {$upper_n - 1.4}] -3.42 0.35]
+    contact p2 m1m3 -3.42 -2.67
+    wire p2 m3 [list -3.42 [expr {$upper_n - 1.4}] -3.42 -2.67]
     drop polarity_n2 r $upper_tap mcon
     drop polarity_p2 r $upper_supply mcon
 }
@@ -381,10 +380,10 @@ contact capture lim3 -1.405 $upper_middle
 wire capture li [list -1.405 $upper_middle -2.0 $upper_middle]
 contact capture via2 -1.405 -1.1
 wire capture m3 [list -1.405 -1.1 -1.405 $upper_middle]
-contact idle m1m3 -2.62 $upper_middle
-wire idle m1 [list -2.62 $upper_middle -2.22 $upper_middle]
-wire idle m3 [list -2.62 [expr {$upper_n - 1.5}] -2.62 $upper_middle]
-wire idle m2 [list -2.62 [expr {$upper_n - 1.5}] 2.62 [expr {$upper_n - 1.5}]]
+contact idle m1m3 -2.5 $upper_middle
+wire idle m1 [list -2.5 $upper_middle -2.22 $upper_middle] 0.32
+wire idle m3 [list -2.5 [expr {$upper_n - 1.5}] -2.5 $upper_middle]
+wire idle m2 [list -2.5 [expr {$upper_n - 1.5}] 2.5 [expr {$upper_n - 1.5}]]
 
 # Response driver, side 2
 gate_join qb 2.0 [expr {$upper_n + 0.275}] [expr {$upper_n + $gap - 0.32}]
@@ -406,12 +405,12 @@ wire keep m1 [list 4.92 [expr {$upper_n - 0.1}] 4.92 [expr {$upper_n + $gap + 0.
 drop isolation_n9 l $upper_tap mcon
 drop isolation_p7 l $upper_supply mcon
 drop isolation_p7 r [expr {$upper_n + 2.7}]
-wire keep m2 [list 4.92 [expr {$upper_n + 2.7}] 1.9 [expr {$upper_n + 2.7}]]
-contact keep via2 1.9 [expr {$upper_n + 2.7}]
-wire keep m3 [list 1.9 [expr {$upper_n + 2.7}] 1.9 -2.65]
-contact keep via2 1.9 -2.65
+wire keep m2 [list 4.92 [expr {$upper_n + 2.7}] 1.85 [expr {$upper_n + 2.7}]]
+contact keep via2 1.85 [expr {$upper_n + 2.7}]
+wire keep m3 [list 1.85 [expr {$upper_n + 2.7}] 1.85 -2.65]
+contact keep via2 1.85 -2.65
 contact keep via1 0.59 -2.65
-wire keep m2 {0.59 -2.65 1.9 -2.65}
+wire keep m2 {0.59 -2.65 1.85 -2.65}
 
 # Level shifter and gate sense wiring
 both {
@@ -550,7 +549,7 @@ both {
     name_net d1 metal1 -1.82 -9.0
     name_net set metal1 -2.22 2.5
     name_net keep metal1 -0.59 -2.3
-    name_net w2 metal1 -2.98 -1.0
+    name_net w2 metal1 -3.42 -1.0
     name_net hold1 metal2 -6.0 -1.2
     name_net k1 metal2 -3.0 [py isolation_n6 g]
     name_net m1 metal2 -7.5 -2.55

@@ -98,5 +98,5 @@ layout-picture: layout
 	    view.set_config("text-visible", "false"); \
 	    view.max_hier(); \
 	    view.zoom_fit(); \
-	    view.save_image(sys.argv[2], 600, 900)' \
+	    view.save_image(sys.argv[2], 520, 600)' \
 	    build/layout/hcisa_cell.gds doc/hcisa_cell_layout.png

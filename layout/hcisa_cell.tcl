@@ -133,8 +133,7 @@ both {
     wire set m1 [list -2.22 -0.1 -2.22 [expr {$upper_tap + 0.6}]] 0.23
 
     # out1 to the set inverter and the polarity write device
-    wire out1 m1 [list -0.59 $middle -1.405 $middle] 0.16
-    wire out1 m1 [list -1.405 $middle -1.78 $middle] 0.16
+    wire out1 m1 [list -0.59 $middle -1.78 $middle] 0.16
     contact out1 mcon -1.78 $middle
     wire out1 li [list -1.78 $middle -3.2 $middle]
     rect li -3.365 0.19 -3.035 [expr {$middle + 0.085}] out1

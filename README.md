@@ -59,11 +59,17 @@ oxide_safety is unmet at fast and stands in `signoff/pending`. The drivers' stre
 
 ## Element layout
 
-`make layout` draws hcisa_cell with Magic from the kit's device generators into build/layout, and `signoff run signoff/hcisa_cell.toml` judges it. The element is 2599.6 um2 (about 36 um wide and 72 um tall). It is clean in Magic's full rules and in KLayout's deck, matches its schematic in LVS, and its capacitance-only extraction holds 349.6 fF of wiring. The input pair stands mirrored at the centre between lvt dummies, every pair of the element is mirrored about the same axis, and the thick devices sit in their own guard-ringed wells with every thick PMOS well on VDDH. The stress switch has two fingers around one shared drain.
+`make layout` draws hcisa_cell with Magic into build/layout, and `signoff run signoff/hcisa_cell.toml` judges it. The devices come from the kit's generators and are placed and wired by hand, with side 2 drawn as the mirror image of side 1. The thin NMOS and PMOS rows meet across a narrow gap where each inverter's gate pads overlap and its drains are joined on metal1, with the latch pair at the axis and the devices that out1 and out2 drive beside it. The thick isolation devices, the input pair between its tail and an lvt dummy, and the stress switches with the drain resets follow below the core, so d1 is one short vertical strap. The response and polarity latches repeat the row pattern above the core, and the select logic, level shifters and gate sense stand outside it. The thick devices sit in their own guard-ringed wells, every thick PMOS well is on VDDH, and the stress switch has two fingers around one shared drain.
+
+| Figure | Value |
+|---|---|
+| decision time, extracted, slow | 2.90 ns (limit 3 ns) |
+| extracted wiring | 177.3 fF |
+| area | 933.6 um2 (28.4 um by 32.6 um) |
+
+The element is clean in Magic's full rules and in KLayout's deck and matches its schematic in LVS. The column configuration still simulates the schematic element with its estimated wire loads, so the column's energy rows have not yet been run on this drawing.
 
 ![Element layout](doc/hcisa_cell_layout.png)
-
-The extracted element misses the decision time (4.63 ns at slow), because the channel-routed wiring puts 5 to 9 fF on out1, out2, x1, x2, d1, d2 and the response latch nodes, three to four times the estimate. For the same reason an extracted evaluation costs 392 fJ at tt. The core must be redrawn compactly around the latch pair before the column configuration can simulate the extracted element.
 
 ## Getting started
 

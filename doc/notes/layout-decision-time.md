@@ -2,16 +2,36 @@
 
 ## Problem
 
-The drawn element misses the decision time row. `signoff sim signoff/hcisa_cell.toml decision --corner slow` on the extracted netlist gives 4.63 ns (4.18 ns for a rising and 4.63 ns for a falling response bit) against the limit of 3 ns. The schematic gives 2.20 ns in the same bench with its estimated wire loads (`--schematic`).
-
-The wiring is three to four times heavier than the estimate. Magic extracts about 7.2 fF on each latch output (out1, out2), 7.3 fF on each latch-side node (x1, x2), 5.2 fF on each input drain (d1, d2), 5.0 fF on set and clear and 7 to 9 fF on q and qb. The estimate was 2 fF, 0.5 fF and 1.5 fF on the first three and nothing on the response latch. Hand runs of the deck that signoff wrote for that bench, on the element netlist before its last revision, give the cost of each load. On that schematic without its wire loads (1.94 ns) an added 5 fF on one pair of nets costs 0.13 ns per fF on out1 and out2, 0.08 ns per fF on x1, x2, d1 and d2, 0.07 ns per fF on set and clear, and 0.05 ns per fF on q and qb. The tail node costs nothing. Scaling every extracted wire capacitance of that layout by 0.3 in the same hand runs brings the bench from 4.91 ns to 2.84 ns, and by 0.5 to 3.43 ns.
+The first drawing of the element missed the decision time row. It placed each device row between routing channels, with metal2 tracks in the channels and metal3 trunks between them, and `signoff sim signoff/hcisa_cell.toml decision --corner slow` gave 4.63 ns on its extracted netlist against the limit of 3 ns, with 349.6 fF of extracted wiring on 2599.6 um2. Most of that load sat in the vertical runs between rows and in long parallel tracks. Hand runs of the decision deck on the schematic without wire loads (1.94 ns) put the cost of each net's load at 0.13 ns per fF on out1 and out2, 0.08 ns per fF on x1, x2, d1 and d2, 0.07 ns per fF on set and clear and 0.05 ns per fF on q and qb. About eight row and track arrangements of that style gave 4.6 to 5.3 ns.
 
 ## Fix
 
-The layout places each device row between routing channels, with metal2 tracks in the channels, metal1 stubs from the terminals and metal3 trunks between channels. Each arrangement below was checked with DRC, LVS and the decision bench at the slow corner.
+The element is now drawn by hand in layout/hcisa_cell.tcl, device by device and wire by wire, with a few drawing procedures in layout/hcisa_cell_draw.tcl. Side 2 is drawn as the mirror image of side 1, so d1/d2, x1/x2 and every pair of devices are mirror images, and only the two cross-couplings and the unpaired inverters are drawn once.
 
-With every device in five rows and the input pair in a common centroid of 0.5 um fingers, the output did not resolve inside the 5 ns evaluation phase. It still did not resolve with single 1 um input fingers and the latch PMOS in a row of their own above the core. Moving the level shifters and the gate sense to rows of their own below the core, so that the core channels carry fewer tracks, gave 4.71 ns. Spreading the trunks further apart gave 5.30 ns. Moving the devices that out1 and out2 drive next to the latch pair and the response driver next to qb gave 4.95 ns. Reordering the tracks between the latch rows so that the latch outputs lie nearest their rows gave 4.91 ns. Every track and stub is at minimum width, with pads only at the vias. Turning the latch rows so that their drains meet in the channel between them gave 4.99 ns. The revised element netlist, drawn in the same arrangement, gives the present 4.63 ns.
+Every thin NMOS row has its top at y = 0 and meets the thin PMOS row across a 1.05 um gap, where the gate pads of each column overlap and are joined on poly and local interconnect. The drains of each inverter are joined by a metal1 strap through the gap beside the devices. The latch pair stands at x = ±0.81 with its drains facing the axis, and the two cross-couplings run on metal2 at different heights in the gap. The set inverter stands next to the latch, and the out1 write device of the polarity latch takes its gate from the same local interconnect in the gap. The latch-side keepers are stacked below the latch NMOS on the x1 strap, and the output and x resets above the latch PMOS. Below the core follow the thick island with the isolation device and footer, the input pair with its tail and dummy, and the n-well of the stress switches with the drain reset stack, so d1 is one vertical metal1 strap from the drain reset to the isolation drain. The response latch, the polarity storage pair and the shared inverters repeat the row pattern above the core, and the select logic, keeper control, level shifters and gate sense stand outside it.
+
+Each attempt below was clean in Magic's rules (`make layout` and Magic's DRC on build/layout/hcisa_cell.gds) and matched in `signoff extract signoff/hcisa_cell.toml` before its figure was taken. Per-net figures are the sums of the wiring capacitors on that net in build/extracted/hcisa_cell.spice, which that command writes.
+
+| Arrangement | out1 (fF) | x1 (fF) | d1 (fF) | set (fF) | q / qb (fF) | Decision at slow |
+|---|---|---|---|---|---|---|
+| Compact drawing, out1 write device below the set inverter | 3.14 | 2.44 | 3.14 | 1.69 | 1.54 / 2.14 | 2.93 ns |
+| The same, with x1 on metal3 and set on metal2 over the PMOS rows | 3.04 | 2.52 | 3.14 | 1.64 | 1.53 / 2.13 | not run |
+| out1 write device beside the set inverter, gate joined in the gap | 2.86 | 2.38 | 3.15 | 1.71 | 1.54 / 2.14 | 2.90 ns |
+| The same, response write devices in an n-well notch above the set inverters | 2.86 | 2.39 | 3.15 | 0.81 | 2.68 / 3.25 | not run |
+
+The decision times were taken with `signoff sim signoff/hcisa_cell.toml decision --corner slow`. Upper metal for x1 and set saved almost nothing, because the run over the PMOS rows couples to the n-well whatever the layer, and moving the write devices next to the set inverters only moved the load from set onto q and qb. The third arrangement is the drawing.
+
+## Result
+
+`signoff run signoff/hcisa_cell.toml` passes DRC in both decks, LVS (95 devices, 12 ports), extraction and the planted switch-well fault on the third arrangement.
+
+| Figure | Channel drawing | Compact drawing |
+|---|---|---|
+| decision.decision_ns at slow | 4.63 ns | 2.90 ns (2.64 ns rising, 2.90 ns falling) |
+| hcisa_cell.wiring_fF | 349.6 fF | 177.3 fF |
+| hcisa_cell.area_um2 | 2599.6 um2 | 933.6 um2 |
+| out1 / x1 / d1 / set / q | 7.2 / 7.3 / 5.2 / 5.0 / 7 to 9 fF | 2.86 / 2.38 / 3.15 / 1.71 / 1.54 fF |
 
 ## Remaining
 
-The channel style spends most of the load in the vertical runs between rows and in long parallel tracks. Meeting 3 ns needs a compact, hand-routed core where out1, x1, d1, set and q stay within about a third of their present capacitance, or a stronger latch and response latch that drive the drawn wiring. The cross-coupled nets, the response latch and the keepers would move into one block around the latch pair, with the drains of each inverter joined on metal1 beside the devices.
+The margin is 0.1 ns, and the falling response bit sets it, through the write of q and the loop PMOS that pulls qb up. Much of what is left is in the generator devices themselves. About 1.0 fF of d1 is the coupling of the stress switch's 5 um drain stripe to its source stripes and 0.6 fF to g1, and the coupling between the two sides of a latch is 0.69 fF on out1 and 0.55 fF on q. The energy rows of the column have not been run on this drawing, because the column configuration still simulates the schematic element.

@@ -10,7 +10,7 @@ The element is now drawn by hand in layout/hcisa_cell.tcl, device by device and 
 
 Every thin NMOS row has its top at y = 0 and meets the thin PMOS row across a 1.05 um gap, where the gate pads of each column overlap and are joined on poly and local interconnect. The drains of each inverter are joined by a metal1 strap through the gap beside the devices. The latch pair stands at x = ±0.81 with its drains facing the axis, and the two cross-couplings run on metal2 at different heights in the gap. The set inverter stands next to the latch, and the out1 write device of the polarity latch takes its gate from the same local interconnect in the gap. The latch-side keepers are stacked below the latch NMOS on the x1 strap, and the output and x resets above the latch PMOS. Below the core follow the thick island with the isolation device and footer, the input pair with its tail and dummy, and the n-well of the stress switches with the drain reset stack, so d1 is one vertical metal1 strap from the drain reset to the isolation drain. The response latch, the polarity storage pair and the shared inverters repeat the row pattern above the core, and the select logic, keeper control, level shifters and gate sense stand outside it.
 
-Each attempt below was clean in Magic's rules (`make layout` and Magic's DRC on build/layout/hcisa_cell.gds) and matched in `signoff extract signoff/hcisa_cell.toml` before its figure was taken. Per-net figures are the sums of the wiring capacitors on that net in build/extracted/hcisa_cell.spice, which that command writes.
+Each attempt below matched its schematic in `signoff extract signoff/hcisa_cell.toml`, and all but the fourth were clean in Magic's full rules on build/layout/hcisa_cell.gds. The fourth still had 24 Magic DRC errors at the upper tap strip when it was measured, and it was dropped for the reason below. Per-net figures are the sums of the wiring capacitors on that net in build/extracted/hcisa_cell.spice, which that command writes.
 
 | Arrangement | out1 (fF) | x1 (fF) | d1 (fF) | set (fF) | q / qb (fF) | Decision at slow |
 |---|---|---|---|---|---|---|
@@ -34,4 +34,17 @@ The decision times were taken with `signoff sim signoff/hcisa_cell.toml decision
 
 ## Remaining
 
-The margin is 0.1 ns, and the falling response bit sets it, through the write of q and the loop PMOS that pulls qb up. Much of what is left is in the generator devices themselves. About 1.0 fF of d1 is the coupling of the stress switch's 5 um drain stripe to its source stripes and 0.6 fF to g1, and the coupling between the two sides of a latch is 0.69 fF on out1 and 0.55 fF on q. The energy rows of the column have not been run on this drawing, because the column configuration still simulates the schematic element.
+The margin is 0.1 ns, and the falling response bit sets it, through the write of q and the loop PMOS that pulls qb up. The table gives the falling decision time with the wiring capacitors of the named nets removed from the extracted element. Each figure is a hand run of `ngspice -b run.sp` on a copy of build/sim_slow/spec/decision/slow, which `signoff sim signoff/hcisa_cell.toml decision --corner slow --out build/sim_slow` writes, with those capacitors deleted from cells.spice.
+
+| Wiring removed | Falling decision at slow |
+|---|---|
+| none | 2.90 ns |
+| out1 and out2 | 2.46 ns |
+| x1 and x2 | 2.67 ns |
+| d1 and d2 | 2.63 ns |
+| set and clear | 2.68 ns |
+| q and qb | 2.73 ns |
+| saen | 2.81 ns |
+| all | 1.80 ns |
+
+Per fF on one side, out1 now costs about 0.15 ns and set about 0.13 ns, because a minimum inverter drives set, while q and qb cost 0.05 ns. Much of what is left is in the generator devices themselves. About 1.0 fF of d1 is the coupling of the stress switch's 5 um drain stripe to its source stripes and 0.6 fF to g1, and the coupling between the two sides of a latch is 0.69 fF on out1 and 0.55 fF on q. The energy rows of the column have not been run on this drawing, because the column configuration still simulates the schematic element.

@@ -59,7 +59,7 @@ oxide_safety is unmet at fast and stands in `signoff/pending`. The drivers' stre
 
 ## Element layout
 
-`make layout` draws hcisa_cell with Magic into build/layout, and `signoff run signoff/hcisa_cell.toml` judges it. The devices come from the kit's generators and are placed and wired by hand, with side 2 drawn as the mirror image of side 1. The thin NMOS and PMOS rows meet across a narrow gap where each inverter's gate pads overlap and its drains are joined on metal1, with the latch pair at the axis and the devices that out1 and out2 drive beside it. The thick isolation devices, the input pair between its tail and an lvt dummy, and the stress switches with the drain resets follow below the core, so d1 is one short vertical strap. The response and polarity latches repeat the row pattern above the core, and the select logic, level shifters and gate sense stand outside it. The thick devices sit in their own guard-ringed wells, every thick PMOS well is on VDDH, and the stress switch has two fingers around one shared drain.
+`make layout` draws hcisa_cell with Magic into build/layout, and `signoff run signoff/hcisa_cell.toml` judges it. The devices come from the kit's generators and are placed and wired by hand, with side 2 drawn as the mirror image of side 1. The thin NMOS and PMOS rows meet across a narrow gap where each inverter's gate pads overlap and its drains are joined on metal1, with the latch pair at the axis and the devices that out1 and out2 drive beside it. The thick isolation devices, the input pair between its tail and an lvt dummy, and the stress switches with the drain resets follow below the core, so d1 is a single vertical metal1 strap. The response and polarity latches repeat the row pattern above the core, and the select logic, level shifters and gate sense stand outside it. The thick devices sit in their own guard-ringed wells, every thick PMOS well is on VDDH, and the stress switch has two fingers around one shared drain.
 
 | Figure | Value |
 |---|---|

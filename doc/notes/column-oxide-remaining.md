@@ -10,9 +10,22 @@ The oxide bench after the repairs (`signoff sim signoff/hcipuf.toml oxide --corn
 
 start_up and well_forward are met at every corner and both VDDH ends in the same runs.
 
-## Fix
+## Attempt 1
 
 A thick gate capacitor of about 10 fF (nfet_g5v0d10v5, 2 by 2 um) now holds rail_low and another holds stress_hold, and 0.3 pF of MIM holds the far end of the isolate line. The oxide bench after this change (`signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=3.63` and `--corner fast`) gives 1.923 V at tt with VDDH 3.63 V (was 2.014 V), where the largest pairs are now stress_hold against vdd at 13.20 us and k2 against vss in the elements (1.913 V). At fast with VDDH 3.63 V it gives 2.077 V (was 2.141 V). The isolate kick is gone there.
+
+## Attempt 2
+
+The waveform of stress_hold at ff showed that the kick did not come from the output inverter alone. In the interlock, the PMOS gated by stress_hold sat between hold_b and the parallel pull-ups, and the NMOS gated by stress_hold sat at the hold_b end of the series pull-down. When stress_in rose, that PMOS was on, and its whole channel fell with hold_b, so its gate capacitance pulled stress_hold down. When hold_b rose at a release, the NMOS did the same upwards. In a one-element sketch of the drivers at ff (1.95 V, 85 C) stress_hold went to -0.133 V as stress rose and to 2.025 V as it fell.
+
+The stacks are now reordered in column/hcipuf_drivers.spice. The three parallel pull-ups sit at VDD and the stress_in PMOS at hold_b, and the pull-down runs from hold_b through the rail_up and power_good devices to the stress_hold device at ground. The conducting feedback device then has both ends at a rail while hold_b moves. hold_b lost the load of that channel and rose to 2.28 V at the stress_in edge, so a thick gate capacitor of about 20 fF (4 um by 2 um) now holds hold_b, and the one on stress_hold is 4 um by 2 um as well. In the sketch stress_hold stays between -18 mV and 1.962 V. The reorder alone gave -51 mV.
+
+| Run | oxide_safety | Largest pair | Column blocks |
+|---|---|---|---|
+| fast, VDDH 3.63 V | 2.034 V | d2 against vss in every element, 5.07 us | rail_low against vdd, 2.015 V at 13.658 us |
+| fast, VDDH 2.97 V | 2.026 V | out2 against xpolarity.w1 in every element, 5.95 us | capture_in against vss, 2.012 V at 13.191 us |
+
+The figures come from `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63 --out build/oxide_fast_363_a2` and the same command with `--at vddh=2.97`. stress_hold is no longer among the largest pairs. start_up (0.389 and 0.390 uA an element) and well_forward (at most -0.0002 uA) stay met.
 
 ## Remaining
 

@@ -36,10 +36,14 @@ xP8 x2 saen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * hk turns the reset off on an isolated side, so it neither fights the footer
 * during a sequencer reset nor leaks the stressed drain into VDD. Its gate
 * swings to VDDH, which holds it off with the drain at the stress voltage.
-* Minimum size keeps the junction on the drain node small.
+* Minimum size keeps the junction on the drain node small. The series device
+* is 1.5 um long, so that a drain leaving the isolated state with saen low
+* reaches VDD only as the isolation device starts to conduct. At 0.5 um the
+* drain got there first, and the rising gk then lifted it 84 mV above VDD at
+* ff through the overlap of the 10 um switch.
 xP5 d1 saen reset1 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xP9 reset1 h1 vdd vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xP9 reset1 h1 vdd vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xP6 d2 saen reset2 vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xP10 reset2 h2 vdd vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xP10 reset2 h2 vdd vddh sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends hcisa_strongarm

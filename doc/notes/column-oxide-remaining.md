@@ -27,6 +27,19 @@ The stacks are now reordered in column/hcipuf_drivers.spice. The three parallel 
 
 The figures come from `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63 --out build/oxide_fast_363_a2` and the same command with `--at vddh=2.97`. stress_hold is no longer among the largest pairs. start_up (0.389 and 0.390 uA an element) and well_forward (at most -0.0002 uA) stay met.
 
+## Attempt 3
+
+In a one-element transient at ff with VDDH 3.63 V, run by hand with 0 V sources in series with every device on d2, the drain rose to 2.028 V about 3.6 ns after isolate fell with saen low. The isolation device was still off then. The shifter brings g up slowly (about 1.2 V/ns, through its 0.42 um load and the 4 um by 2 um capacitor), so the drain reset (the two minimum thick PMOS in series) brought d to VDD while g was still near 2.6 V. From there the gate of the 10 um stress switch, which rises with g, put about 1 uA into d through its overlap, and the isolation overlap about 0.3 uA. Only the drain reset carried it back to VDD, until g passed VDD plus a threshold and the isolation device tied d to x. x stayed at 1.954 V. A wider drain reset made it worse (2.038 V with a 1 um series device), because d then reached VDD earlier on the steeper part of the g edge.
+
+The series devices of the drain reset (P9 and P10 in cells/hcisa_strongarm.spice) are now 1.5 um long instead of 0.5 um, with the same width and junctions. d then reaches VDD as the isolation device starts to conduct, and the hand run gives 1.968 V at VDDH 3.63 V and 1.961 V at 2.97 V (1 um gave 1.970 V, 2 um 1.967 V). The devices carry no evaluation charge, since their gate (hk) moves only with the mode and d is reset from x through the isolation device in normal mode. The planted drain-reset fault was rebased onto the new lines.
+
+| Run | oxide_safety | Largest pair | Column blocks |
+|---|---|---|---|
+| fast, VDDH 3.63 V | 2.024 V | out2 against xpolarity.w1 in every element, 5.951 us | rail_low against vdd, 2.015 V at 13.658 us |
+| fast, VDDH 2.97 V | 2.025 V | out2 against xpolarity.w1 in every element, 5.951 us | capture_in against vss, 2.012 V at 13.191 us |
+
+The figures come from `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63 --out build/oxide_fast_363_a3` and the same command with `--at vddh=2.97`. In the same deck with its waveforms written out, d1 and d2 reach at most 1.971 V at the three isolate releases with saen low (was 2.034 V), and stress_hold stays within 1.967 V of vdd and 1.961 V of vss. start_up (0.389 and 0.390 uA an element) and well_forward (at most -0.0002 uA) stay met.
+
 ## Remaining
 
 At fast two pairs still exceed 1.98 V. stress_hold reaches 2.077 V against vdd at 13.20 us, as stress rises for a stress, so the capacitor is not yet enough and the coupling device itself wants to be narrower or the buffer's input moved behind a thin inverter. Every element's d2 reaches 2.034 V against vss at 5.07 us, as the sequencer leaves reset with saen low and the drain follows x through the isolation device, 84 mV above VDD.

@@ -60,8 +60,12 @@ xdischarge vrail discharge_g vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=
 
 * report the rail at VDD level
 * rail_up holds the column's stress line until the rail is discharged. The
-* long PMOS puts the trip of the thick inverter near 0.7 V.
-xlow_p rail_low vrail vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* long PMOS puts the trip of the thick inverter near 0.7 V. It sits at the VDD
+* end with its gate grounded, and a short PMOS switches. As the long device
+* itself turned on under the falling rail, the charge of its channel was drawn
+* partly from rail_low, 65 mV below ground at ff.
+xlow_p rail_low vrail low_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlow_r low_mid vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlow_n rail_low vrail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xup_p rail_up rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xup_n rail_up rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

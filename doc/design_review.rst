@@ -117,7 +117,10 @@ netlists and benches, and its column run at tt written out for one element.
        written by NMOS pull-downs. The polarity and select stacks have their
        inner nodes driven. Stress is held by an interlock on the discharged
        rail (rail_up from the stress gate) in thick devices, and the delay
-       cells are gone. MIM capacitors hold vrail, VDDH and VSTRESS.
+       cells are gone. MIM capacitors hold vrail, VDDH and VSTRESS. The
+       devices gated by stress_hold and the long PMOS that sets the trip of
+       the rail sense sit at the rail ends of their stacks, so that no
+       conducting channel swings with a node that a thin gate reads.
      - oxide bench at tt, slow and fast, both ends of the VDDH range
        (oxide_safety row).
    * - R11
@@ -190,5 +193,7 @@ netlists and benches, and its column run at tt written out for one element.
        into VDD.
      - low
      - The series device is gated by h1 or h2 at VDDH level, high on every
-       isolated or selected side.
+       isolated or selected side. It is 1.5 um long, so that a drain leaving
+       the isolated state with saen low reaches VDD no sooner than the
+       isolation device conducts.
      - column bench, VDD current during stress printed.

@@ -40,6 +40,33 @@ The series devices of the drain reset (P9 and P10 in cells/hcisa_strongarm.spice
 
 The figures come from `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63 --out build/oxide_fast_363_a3` and the same command with `--at vddh=2.97`. In the same deck with its waveforms written out, d1 and d2 reach at most 1.971 V at the three isolate releases with saen low (was 2.034 V), and stress_hold stays within 1.967 V of vdd and 1.961 V of vss. start_up (0.389 and 0.390 uA an element) and well_forward (at most -0.0002 uA) stay met.
 
+## Attempt 4
+
+After attempts 2 and 3, rail_low in the stress gate was the largest column pair at fast, 2.015 V against vdd at the abort (13.658 us) and 2.012 V at the first rail-off (5.903 us). The waveform put its dip (-65 mV) at the moment the falling rail crossed about 0.5 V, after the sense NMOS had turned off. It is the 0.42 um by 2 um PMOS that sets the trip: as it turned on under the falling rail, the charge of its long channel was drawn partly from rail_low. In a sketch of the sense inverter at ff, driven by the rail edge taken from the bench, a 0.42 um NMOS instead of 1 um only took the dip to -51 mV.
+
+The long PMOS now sits between VDD and a new node (low_mid) with its gate grounded, and a 0.42 um by 0.5 um PMOS on the rail switches between low_mid and rail_low (column/hcipuf_stress_gate.spice). The long device stays on with its channel at VDD, so only the short channel moves with the rail. The same sketch gives -21 mV, and rail_up falls 0.1 ns later than before.
+
+| Run | oxide_safety | Largest pair | Column blocks |
+|---|---|---|---|
+| fast, VDDH 3.63 V | 2.024 V | out2 against xpolarity.w1 in every element, 5.951 us | capture_in against vss, 2.012 V at 13.191 us |
+| fast, VDDH 2.97 V | 2.025 V | out2 against xpolarity.w1 in every element, 5.951 us | capture_in against vss, 2.012 V at 13.191 us |
+
+The figures come from `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63 --out build/oxide_fast_363_a4` and the same command with `--at vddh=2.97`. rail_low is no longer the largest column pair. start_up (0.389 and 0.390 uA an element) and well_forward (at most -0.0002 uA) stay met.
+
 ## Remaining
 
-At fast two pairs still exceed 1.98 V. stress_hold reaches 2.077 V against vdd at 13.20 us, as stress rises for a stress, so the capacitor is not yet enough and the coupling device itself wants to be narrower or the buffer's input moved behind a thin inverter. Every element's d2 reaches 2.034 V against vss at 5.07 us, as the sequencer leaves reset with saen low and the drain follows x through the isolation device, 84 mV above VDD.
+oxide_safety stays unmet at fast, by 44 to 45 mV, after four attempts. The deck of the attempt 3 run at fast with VDDH 3.63 V was rerun with its waveforms written out, and every watched pair was read from them. About 40 pairs of each element and 25 column pairs exceed 1.98 V there, each by a short peak at an edge. The larger ones are listed below. rail_low (2.015 V) has since been mended by attempt 4.
+
+| Pair | Peak | Edge | Cause |
+|---|---|---|---|
+| out1 or out2 against vss, w1, clear and saen | 2.025 V | saen falls at the end of a reinforcement and of an evaluation (5.951, 6.131 us) | The output that stays high is lifted 75 mV by the other output, x and d rising under it through the cross-coupled pair, while only its minimum reset PMOS holds it |
+| out1 against vss, k1 against vss and sel1b | 2.013, 2.010 V | abort by reset during a stress (13.656 us) | The same lift on the other side, and isolate rising under the k logic |
+| out (response bit) against vss, qb against vdd | 2.011, 2.008 V | the response latch is written (5.211, 13.921 us) | qb is pulled 58 mV below ground by the 0.84 um write device, and the output inverter overshoots after it |
+| capture_in, isolate_in, saen_in against vss | 1.997 to 2.011 V | every edge of the sequencer outputs | The bench's kit buf_2 output overshoots VDD by up to 61 mV before it falls, through its own input-to-output overlap |
+| inner nodes of the kit buffers on saen, capture and isolate, and the lines they drive | 1.98 to 2.009 V | every edge | The same overshoot inside and at the output of the kit buf_8 and buf_16 |
+| x against k, keep against vss | 2.001, 1.997 V | saen rises at a firing | The reset PMOS of x and of the parked keep node turn off and push their channel charge into those nodes |
+| k1 or k2 against vss | 1.990 to 1.993 V | every isolate release with saen low | The thick PMOS of the k logic (gate g) turns off as g rises, and half of its channel charge lands on k |
+| rail_off against vss | 1.990 V | rail_on edges | The thin inverter overshoots under the 8 um thick clear device that it drives |
+
+The limit leaves 30 mV above the 1.95 V rail of the fast corner, and at ff and 85 C the kit's own buffers overshoot their outputs and inner nodes by 35 to 61 mV at every fast edge of this run. The row can therefore not be met at fast by mending single nodes of the column, because the drivers, the bench's model of the sequencer outputs and, in silicon, the sequencer itself are built from those cells. A one-element run by hand showed how far a slower edge helps. With a buf_8 on saen instead of the buf_16, x against k fell to 1.973 V and keep to 1.969 V, but the out2 lift at the saen fall stayed at 2.022 V (2.025 V with the buf_16), so the driver was left as it is. The out1 and out2 lift and the k kick want changes of the element's reset and k devices beyond their present sizes (a larger output reset, or capacitance on k), which were not made while the element is being redrawn. In the same hand run, 3 fF of thick gate capacitance on k1 took its peak from 1.993 V to 1.986 V.
+

@@ -34,6 +34,7 @@ set island_ring -7.1
 set pair_bottom -9.7
 set switch_bottom -16.8
 set reset_bottom -18.22
+set series_bottom -19.92
 set supply_tap [expr {$gap + 3.4}]
 set upper_tap [expr {$upper_n - 2.6}]
 set upper_supply [expr {$upper_n + 3.2}]
@@ -64,9 +65,10 @@ both {
     device latch_n0     nfet_01v8 1.5 0.15 1 -0.6 $pair_bottom down {tail saen vss}
 
     # Stress switch with the drain reset stack below it
+    # The 1.5 um series device takes a row of its own under the drain reset.
     device switch_p1    pfet_g5v0d10v5 5 0.5 2 -1.82 $switch_bottom down {vrail g1 d1 vrail}
     device latch_p5     pfet_g5v0d10v5 0.42 0.5 1 -2.215 $reset_bottom down {reset1 saen d1}
-    device latch_p9     pfet_g5v0d10v5 0.42 0.5 1 -3.005 $reset_bottom down {vdd h1 reset1}
+    device latch_p9     pfet_g5v0d10v5 0.42 1.5 1 -1.715 $series_bottom down {reset1 h1 vdd}
 }
 
 # Select logic, keeper control and polarity write
@@ -214,9 +216,15 @@ both {
     tap vss -1.78 -4.4
 
     # Drain reset supply
-    set reset_supply [expr {$reset_bottom + 0.21}]
-    contact vdd via1 -3.4 $reset_supply
-    wire vdd m2 [list -3.4 $reset_supply -12.9 $reset_supply]
+    set reset_supply [expr {$series_bottom + 0.21}]
+    drop latch_p9 r $reset_supply
+    wire vdd m2 [list [px latch_p9 r] $reset_supply -12.9 $reset_supply]
+
+    # Drain reset to its series device
+    set reset_left [px latch_p5 l]
+    set series_left [px latch_p9 l]
+    wire reset1 m1 [list $reset_left [expr {$reset_bottom + 0.1}] $reset_left [expr {$series_bottom + 0.94}] \
+        $series_left [expr {$series_bottom + 0.94}] $series_left [expr {$series_bottom + 0.3}]] 0.23
 }
 
 # Cross-coupling
@@ -437,7 +445,7 @@ both {
     wire g1 m2 {-7.6 -13.8 -5.75 -13.8}
 
     # h1 trunk
-    wire h1 m3 [list -6.4 -20.8 -6.4 -6.2]
+    wire h1 m3 [list -6.4 -22.5 -6.4 -6.2]
     foreach y {-6.2 -7.95 -11.805 -13.35} {contact h1 via2 -6.4 $y}
     gate shifter1_p1 mcon -8.1 -7.95
     contact h1 via1 -8.1 -7.95
@@ -506,28 +514,28 @@ both {
 }
 
 # h1 and h2 cross below the switch well
-gate latch_p9 mcon -3.005 [py latch_p9 g]
-contact h1 via1 -3.005 [py latch_p9 g]
-wire h1 m2 [list -3.005 [py latch_p9 g] -3.005 -20.1]
-contact h1 via2 -6.4 -20.1
-wire h1 m2 {-6.4 -20.1 3.65 -20.1}
-contact h1 via2 3.65 -20.1
-wire h1 m3 {3.65 -20.1 3.65 -6.1}
+gate latch_p9 mcon -1.715 [py latch_p9 g]
+contact h1 via1 -1.715 [py latch_p9 g]
+wire h1 m2 [list -1.715 [py latch_p9 g] -1.715 -21.8]
+contact h1 via2 -6.4 -21.8
+wire h1 m2 {-6.4 -21.8 3.65 -21.8}
+contact h1 via2 3.65 -21.8
+wire h1 m3 {3.65 -21.8 3.65 -6.1}
 contact h1 lim3 3.65 -6.1
 wire h1 li [list 3.65 -6.1 3.65 [py switch_n2 g] 2.81 [py switch_n2 g]]
 set mirror -1
-gate latch_p9 mcon -3.005 [py latch_p9 g]
+gate latch_p9 mcon -1.715 [py latch_p9 g]
 set mirror 1
-wire h2 m1 [list 3.005 [py latch_p9 g] 3.005 -20.8]
-contact h2 m1m3 3.005 -20.8
-wire h2 m3 {6.4 -20.8 -3.65 -20.8}
-wire h2 m3 {-3.65 -20.8 -3.65 -6.1}
+wire h2 m1 [list 1.715 [py latch_p9 g] 1.715 -22.5]
+contact h2 m1m3 1.715 -22.5
+wire h2 m3 {6.4 -22.5 -3.65 -22.5}
+wire h2 m3 {-3.65 -22.5 -3.65 -6.1}
 contact h2 lim3 -3.65 -6.1
 wire h2 li [list -3.65 -6.1 -3.65 [py switch_n2 g] -2.81 [py switch_n2 g]]
 
 # Wells, rings and tap strips
 well mvpsub vss -4.0 $island_ring 4.0 -4.4
-well mvnwell vddh -4.2 -19.4 4.2 -11.0
+well mvnwell vddh -4.2 -21.1 4.2 -11.0
 both {
     well mvnwell vddh -12.9 -8.6 -6.9 -5.9
     well mvpsub vss -12.9 -19.0 -5.6 -10.2

@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all column test unit signoff crossings clean
+.PHONY: energy-schematic all column test unit signoff crossings clean
 
 all:
 
@@ -15,7 +15,13 @@ column: all
 	done
 
 # Run the project's own tests, then sign-off on every configuration
-test: all unit signoff
+test: all unit energy-schematic signoff
+
+# Judge the energy row on the schematic element
+# The column configuration simulates the drawn element, and signoff judges
+# every row there, while the specification states this row on the schematic.
+energy-schematic:
+	tclsh benches/energy_schematic.tcl
 
 unit:
 	tclsh tests/run.tcl

@@ -35,20 +35,21 @@ signoff:
 	done
 
 # Run the shortest bench of each block at the crossings, outside CI
-# The runs leave mismatch out, so each takes one simulation a bench.
+# The runs leave mismatch out, so each takes one simulation a bench. Each
+# crossing is a target of its own, so make -j runs them side by side.
 CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high
 CROSSING_BENCHES := decision energy element_mc column oxide
-CROSSING_JOBS := 4
+CROSSING_JOBS := 2
 
-crossings: all
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: all
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	    echo "crossing $$corner"; \
-	    signoff sim crossings/hcipuf_crossings.toml $(CROSSING_BENCHES) --corner $$corner \
-	        --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
-	    echo "exit $$?" >> build/crossings/$$corner.log; \
-	    grep -E '^(row |decision |energy |column |oxide |exit )' build/crossings/$$corner.log; \
-	done
+	@echo "crossing $*"
+	@signoff sim crossings/hcipuf_crossings.toml $(CROSSING_BENCHES) --corner $* \
+	    --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	echo "exit $$?" >> build/crossings/$*.log; \
+	grep -E '^(row |decision |energy |column |oxide |exit )' build/crossings/$*.log | sed 's/^/$*: /'
 
 clean:
 	rm -rf build

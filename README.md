@@ -55,7 +55,7 @@ In the column run at tt the stressed device of every element gains about 149 mV,
 
 An evaluation whose held response bit changes costs 235 fJ an element at tt, because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one, as at the first evaluation after power-up. The energy row takes the worse of the two repeated polarities.
 
-oxide_safety is unmet at fast and stands in `signoff/pending`. The drivers' stress_hold node reaches 2.077 V against VDD as stress rises, and every element's d2 reaches 2.034 V against vss as the sequencer leaves reset with saen low. The oxide bench also prints, unjudged, the peak current into VDDH and the largest junction forward bias. In the oxide runs made with `signoff sim` just before the last capacitor change, the peak was 17 to 42 uA an element (charge returned at mode edges), and at every rail-off the VSTRESS pin, fed through 10 nH and 1 ohm, stayed at most 3.01 V (fast, VDDH 3.63 V).
+oxide_safety is unmet at fast and stands in `signoff/pending`. After the repairs described in the note "Thin-oxide peaks left after the element and column repairs", `signoff sim signoff/hcipuf.toml oxide --corner fast` gives 2.024 V with VDDH at 3.63 V and 2.025 V at 2.97 V. The figure is set by out1 or out2 of every element, lifted above VDD as saen falls, and many other pairs peak between 1.98 and 2.02 V at fast edges, among them the inputs and inner nodes of the kit buffers. The oxide bench also prints, unjudged, the peak current into VDDH and the largest junction forward bias. In the oxide runs made with `signoff sim` just before the last capacitor change, the peak was 17 to 42 uA an element (charge returned at mode edges), and at every rail-off the VSTRESS pin, fed through 10 nH and 1 ohm, stayed at most 3.01 V (fast, VDDH 3.63 V).
 
 ## Element layout
 

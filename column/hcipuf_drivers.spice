@@ -21,9 +21,10 @@ xisolate isolate_in vss vss vdd vdd isolate sky130_fd_sc_hd__buf_8
 * It is made of thick devices, because the stack nodes of a kit a21o kicked
 * 0.27 V beyond the rails at the stress_in edge, 2.07 V across a thin device.
 * The devices gated by stress_hold sit at the rail ends of their stacks, with
-* the stress_in and rail_up devices between them and hold_b. At the hold_b
-* side, the channel of the conducting feedback PMOS swung with hold_b and took
-* stress_hold 0.13 V below ground at ff as stress rose.
+* the stress_in PMOS and the rail_up and power_good NMOS between them and
+* hold_b. At the hold_b side, the channel of the conducting feedback PMOS
+* swung with hold_b and took stress_hold 0.13 V below ground at ff as stress
+* rose.
 xhold_p2 hold_mid stress_hold vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_p3 hold_mid rail_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_p4 hold_mid power_good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -51,7 +51,7 @@ The long PMOS now sits between VDD and a new node (low_mid) with its gate ground
 | fast, VDDH 3.63 V | 2.024 V | out2 against xpolarity.w1 in every element, 5.951 us | capture_in against vss, 2.012 V at 13.191 us |
 | fast, VDDH 2.97 V | 2.025 V | out2 against xpolarity.w1 in every element, 5.951 us | capture_in against vss, 2.012 V at 13.191 us |
 
-The figures come from `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63 --out build/oxide_fast_363_a4` and the same command with `--at vddh=2.97`. rail_low is no longer the largest column pair. start_up (0.389 and 0.390 uA an element) and well_forward (at most -0.0002 uA) stay met.
+The figures come from `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63 --out build/oxide_fast_363_a4` and the same command with `--at vddh=2.97`. The deck of the VDDH 3.63 V run, rerun to 13.75 us with rail_low written out, puts rail_low at most 1.968 V from vdd at the first rail-off and 1.970 V at the abort (was 2.012 and 2.015 V). start_up (0.389 and 0.390 uA an element) and well_forward (at most -0.0002 uA) stay met.
 
 ## Remaining
 

@@ -80,3 +80,18 @@ oxide_safety stays unmet at fast, by 44 to 45 mV, after four attempts. The deck 
 | rail_off against vss | 1.990 V | rail_on edges | The thin inverter overshoots under the 8 um thick clear device that it drives |
 
 The limit leaves 30 mV above the 1.95 V rail of the fast corner, and at ff and 85 C the kit's own buffers overshoot their outputs and inner nodes by 35 to 61 mV at every fast edge of this run. The row can therefore not be met at fast by mending single nodes of the column, because the drivers, the bench's model of the sequencer outputs and, in silicon, the sequencer itself are built from those cells. A one-element run by hand showed how far a slower edge helps. With a buf_8 on saen instead of the buf_16, the peaks of x and keep fell from 1.984 and 1.987 V to 1.973 and 1.969 V, and the dip of k1 from -38 to -28 mV, but the out2 lift at the saen fall stayed at 2.022 V (2.025 V with the buf_16), so the driver was left as it is. The out1 and out2 lift and the k kicks would need element changes beyond the sizes of its present devices, such as a stronger output reset or capacitance on k, and none was made while the element is being redrawn. In the same hand run, 3 fF of thick gate capacitance on k1 took its peak from 1.993 V to 1.986 V.
+
+## On the drawn element
+
+The column configuration now simulates the extracted element, as the specification states this row. With the design after attempt 4 and the compact drawing (series devices of the drain reset 1.5 um long), `signoff sim signoff/hcipuf.toml oxide --corner C --at vddh=V` gives the figures below.
+
+| Corner | VDDH | oxide_safety | Largest pair | start_up | well_forward |
+|---|---|---|---|---|---|
+| tt | 3.63 V | 1.902 V | q against vdd in every element, 6.112 us | 0.416 uA | -0.0003 uA |
+| tt | 2.97 V | 1.902 V | the same | 0.417 uA | -0.0003 uA |
+| slow | 3.63 V | 1.746 V | q against vdd, 13.164 us | 0.435 uA | -0.0002 uA |
+| slow | 2.97 V | 1.746 V | the same | 0.437 uA | -0.0001 uA |
+| fast | 3.63 V | 2.048 V | out1 against set in every element, 5.951 us | 0.388 uA | -0.0006 uA |
+| fast | 2.97 V | 2.049 V | the same | 0.390 uA | -0.0005 uA |
+
+At fast the drawn element is 24 mV worse than the schematic. The peak is the same lift of the output that stays high as saen falls, now read against the set inverter's output, and the extracted coupling between out1, out2, x and d is larger than the estimated wire loads. The largest column pair is capture_in against vss (2.011 V at 13.951 us), the bench's kit buffer overshooting VDD.

@@ -13,21 +13,28 @@ You run them with `make crossings`, which calls `signoff sim crossings/hcipuf_cr
 
 ## Results
 
-Each figure comes from `make crossings CROSSING_BENCHES="decision energy element_mc column" CROSSING_JOBS=2`, run on the schematic of the element and column repairs (before the three oxide capacitors of the column were added). The oxide bench was not run at the crossings (see below).
+Each figure comes from `make -j4 crossings`, run with every bench (decision, energy, element_mc, column and oxide) on the drawn and extracted element, after the four oxide attempts of the column. The oxide bench visits both ends of VDDH at each crossing, as its rows do.
 
 | Crossing | decision_ns (at most 3) | energy_fj (at most 200 at tt) | element_mc, selected and unselected Vds | column, reinforced_bits, selected and unselected Vds |
 |---|---|---|---|---|
-| slow_cold | 2.196 | 136.4 | 2.751 V, 6.9 mV | 16, 2.786 V, 2.7 mV |
-| fast_hot_low | 0.722 | 143.0 | 2.638 V, 16.5 mV | 16, 2.693 V, 11.8 mV |
-| slow_rc_low | 2.196 | 136.4 | 2.751 V, 6.9 mV | 16, 2.786 V, 2.7 mV |
-| fast_rc_high | 0.465 | 221.8 | 2.504 V, 18.6 mV | 16, 2.563 V, 15.5 mV |
+| slow_cold | 2.898 | 187.1 | 2.751 V, 7.2 mV | 16, 2.786 V, 2.8 mV |
+| fast_hot_low | 0.974 | 193.2 | 2.638 V, 16.8 mV | 16, 2.693 V, 12.1 mV |
+| slow_rc_low | 2.898 | 187.1 | 2.751 V, 7.2 mV | 16, 2.786 V, 2.9 mV |
+| fast_rc_high | 0.680 | 297.4 | 2.504 V, 18.9 mV | 16, 2.563 V, 15.7 mV |
 
-The element holds no kit resistor or capacitor, so slow_cold and slow_rc_low give it the same figures. The column differs between them only in its MIM capacitors and the damping resistor of VSTRESS.
+| Crossing | oxide_safety (at most 1.98 V), VDDH 2.97 / 3.63 V | start_up (at most 1 uA an element) | well_forward (at most 1 uA an element) |
+|---|---|---|---|
+| slow_cold | 1.746 / 1.747 V | 0.437 / 0.435 uA | -0.0001 / -0.0002 uA |
+| fast_hot_low | 1.685 / 1.684 V | 0.410 / 0.409 uA | -0.0005 / -0.0006 uA |
+| slow_rc_low | 1.746 / 1.747 V | 0.400 / 0.398 uA | -0.0001 / -0.0002 uA |
+| fast_rc_high | 2.049 / 2.048 V, unmet | 0.425 / 0.424 uA | -0.0005 / -0.0006 uA |
 
-The element of element_mc has no mismatch here. Its offset is 0.12 mV, the search's resolution, and its capture_match is 0 at every crossing, as it is at tt without mismatch. An element that close to zero decides by the previous firing, not by its offset. Polarity capture is judged on 64 mismatch instances at tt (64 of 64).
+The element holds no kit resistor or capacitor and its extraction is capacitance only, so slow_cold and slow_rc_low give it the same figures. The column differs between them only in its MIM capacitors and the damping resistor of VSTRESS.
+
+The element of element_mc has no mismatch here. The drawn element's own systematic offset (0.8 mV at slow_cold, 2.2 mV at fast_hot_low and 4.3 mV at fast_rc_high) is enough for its capture_match to be 1 at every crossing. Polarity capture is judged on 64 mismatch instances at tt.
 
 ## Misses
 
-At fast_rc_high an evaluation costs 221.8 fJ an element (218.96 fJ with the output high, 221.79 fJ low), against 200 fJ that the specification states at the typical corner. The switched charge scales with VDD squared, (1.95 / 1.8)^2 = 1.17, and leakage at 85 C adds 190 nW. It is not mended and stands in signoff/pending.
+At fast_rc_high an evaluation costs 297.4 fJ an element on the extracted element (292.3 fJ with the output high, 297.4 fJ low), against 200 fJ that the specification states on the schematic at the typical corner. The switched charge scales with VDD squared, (1.95 / 1.8)^2 = 1.17, the extracted wiring adds about a third (doc/notes/element-extracted-energy.md), and leakage at 85 C adds 192 nW. It is not mended and stands in signoff/pending.
 
-The oxide bench, the only bench of the power clamp and the one that judges the stress gate's start-up, was not run at the crossings. Each run takes about 20 CPU minutes, and the time went to the oxide runs at the sign-off corners. It stands in signoff/pending.
+At fast_rc_high oxide_safety is missed by the same pair as at the fast corner, out1 against the set inverter's output of every element as saen falls (2.049 V at 5.951 us with VDDH 2.97 V). It stands in signoff/pending with the fast corner's row. The other three crossings, which run VDD at 1.6 V, leave more than 230 mV of margin.

@@ -8,7 +8,7 @@ set failures 0
 proc judge {name} {
     global root cases
     set status [catch {exec tclsh [file join $root benches energy_schematic.tcl] \
-        -log [file join $cases $name.log] 2>@1} output]
+        -log [file join $cases $name.txt] 2>@1} output]
     return [list $status $output]
 }
 

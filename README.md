@@ -31,31 +31,31 @@ The circuit is hand-written SPICE on the kit's devices, the sequencer is synthes
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of the commit that added the oxide capacitors of the column, on the schematic of the column (estimated wire loads and junction areas included) unless the source says extracted. The column configuration still simulates the schematic element, because the drawn element misses its decision time, so the rows that the specification states on the extracted element are also judged on the schematic there. The column model does not exist yet.
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit 9bfcb00, unless the run says otherwise. The column configuration simulates the drawn element, extracted with its wiring capacitance, inside the schematic column (kit cells, stress gate, power clamp, estimated column wire loads and junction areas). The column model does not exist yet.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| function_tt | 16 of 16 | 16 and 16 | column, tt, 2 mismatch samples | schematic |
-| function | 16 of 16 | 16 at every corner | column, tt, slow and fast, 2 samples each | schematic |
-| stress_vds_selected | 2.4 to 2.9 V | 2.692 to 2.714 V (tt), 2.783 to 2.791 V (slow), 2.554 to 2.582 V (fast) | column, 2 samples each | schematic |
-| stress_vds_unselected | at most 0.2 V | 9.7 mV (tt), 3.2 mV (slow), 15.8 mV (fast) | column, 2 samples each | schematic |
-| polarity_capture | at least 63 of 64 | 64 of 64 | element_mc, tt, 64 samples | schematic |
-| offset_sigma (stretch) | at least 20 mV | 22.0 mV | element_mc, tt, 64 samples | schematic |
-| systematic_offset | at most 0.2 sigma | 0.0008 sigma | systematic, tt | schematic (the row asks for the extracted element) |
-| decision_time | at most 3 ns | 2.20 ns | decision, slow | schematic |
-| decision_time | at most 3 ns | 4.63 ns, unmet | decision, slow, hcisa_cell configuration | extracted |
-| energy | at most 200 fJ | 177.6 fJ (worse of the two output polarities) | energy, tt | schematic |
-| oxide_safety | at most 1.98 V | 1.922 and 1.923 V (tt), 1.774 and 1.802 V (slow), 2.076 and 2.077 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V | schematic |
-| start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.436 and 0.434 uA (slow), 0.390 and 0.389 uA (fast) | oxide, VDDH 2.97 and 3.63 V | schematic |
-| well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | schematic |
+| function_tt | 16 of 16 | 16 and 16 | column, tt, 2 mismatch samples | extracted element |
+| function | 16 of 16 | 16 at every corner | column, tt, slow and fast, 2 samples each | extracted element |
+| stress_vds_selected | 2.4 to 2.9 V | 2.695 to 2.712 V (tt), 2.784 to 2.791 V (slow), 2.557 to 2.580 V (fast) | column, 2 samples each | extracted element |
+| stress_vds_unselected | at most 0.2 V | 9.9 mV (tt), 3.1 mV (slow), 16.0 mV (fast) | column, 2 samples each | extracted element |
+| polarity_capture | at least 63 of 64 | 64 of 64 | element_mc, tt, 64 samples | extracted element |
+| offset_sigma (stretch) | at least 20 mV | 19.8 mV, missed | element_mc, tt, 64 samples | extracted element |
+| systematic_offset | at most 0.2 sigma | 0.122 sigma (2.36 mV against a schematic sigma of 19.3 mV) | systematic, tt | extracted element |
+| decision_time | at most 3 ns | 2.898 ns | decision, slow | extracted element |
+| energy | at most 200 fJ | 177.6 fJ (worse of the two output polarities) | make energy-schematic, tt | schematic |
+| energy, judged by signoff | at most 200 fJ | 241.0 fJ, open | energy, tt | extracted element |
+| oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.747 V (slow), 2.049 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V | extracted element |
+| start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.437 and 0.435 uA (slow), 0.390 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V | extracted element |
+| well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | error_rate, zero_errors, model_agreement | | not built | | model |
 | logic_bench, reset_test, slacks, route_violations | | not built | | logic |
 
-In the column run at tt the stressed device of every element gains about 149 mV, and the smallest offset after stress is 149 mV, about 6.9 times the pre-stress sigma (`signoff sim signoff/hcipuf.toml column --corner tt`). In the same run the column draws 0.58 uA from VDD during stress, 0.036 uA an element, because the drain reset's series device is gated at VDDH.
+The per-corner oxide, start-up and well figures are those of the six `signoff sim signoff/hcipuf.toml oxide --corner C --at vddh=V` runs on the same design, which CI repeated (six values from 1.7457 to 2.0493 V). In the column run at tt (`signoff sim signoff/hcipuf.toml column --corner tt`) the smallest offset after stress is 148.8 mV, 6.8 times the pre-stress sigma, and the column draws 0.58 uA from VDD during stress.
 
-An evaluation whose held response bit changes costs 235 fJ an element at tt, because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one, as at the first evaluation after power-up. The energy row takes the worse of the two repeated polarities.
+The specification states the energy row on the schematic. signoff judges every row of the column configuration on the drawn element, so `make energy-schematic`, which runs the energy bench on the schematic element in CI, stands in for it, and the planted drain-reset fault is caught by that check. The extracted element draws 241.0 fJ, because its switched wiring is about three times the estimate (doc/notes/element-extracted-energy.md). An evaluation whose held response bit changes costs more (235 fJ on the schematic), because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one.
 
-oxide_safety is unmet at fast and stands in `signoff/pending`. After the repairs described in the note "Thin-oxide peaks left after the element and column repairs", `signoff sim signoff/hcipuf.toml oxide --corner fast` gives 2.024 V with VDDH at 3.63 V and 2.025 V at 2.97 V. The figure is set by out1 or out2 of every element, lifted above VDD as saen falls, and many other pairs peak between 1.98 and 2.02 V at fast edges, among them the inputs and inner nodes of the kit buffers. The oxide bench also prints, unjudged, the peak current into VDDH and the largest junction forward bias. In the oxide runs made with `signoff sim` just before the last capacitor change, the peak was 17 to 42 uA an element (charge returned at mode edges), and at every rail-off the VSTRESS pin, fed through 10 nH and 1 ohm, stayed at most 3.01 V (fast, VDDH 3.63 V).
+oxide_safety is unmet at fast after four attempts and stands in `signoff/pending`. The output of each element that stays high is lifted above VDD as saen falls (out1 against set, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, against the 30 mV that the limit leaves above the 1.95 V supply (doc/notes/column-oxide-remaining.md).
 
 ## Element layout
 
@@ -64,10 +64,10 @@ oxide_safety is unmet at fast and stands in `signoff/pending`. After the repairs
 | Figure | Value |
 |---|---|
 | decision time, extracted, slow | 2.90 ns (limit 3 ns) |
-| extracted wiring | 177.3 fF |
-| area | 933.6 um2 (28.4 um by 32.6 um) |
+| extracted wiring | 180.7 fF |
+| area | 982.3 um2 |
 
-The element is clean in Magic's full rules and in KLayout's deck and matches its schematic in LVS. The column configuration still simulates the schematic element with its estimated wire loads, so the column's energy rows have not yet been run on this drawing.
+The element is clean in Magic's full rules and in KLayout's deck and matches its schematic in LVS. The 1.5 um series devices of the drain reset stand in a row of their own below the drain resets. These figures come from the CI run of `signoff run signoff/hcisa_cell.toml` (SIGNOFF PASS).
 
 ![Element layout](doc/hcisa_cell_layout.png)
 
@@ -87,7 +87,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone with an empty HOME it took 2298 s of wall time on 8 cores, of which the column's spec check took 2079 s and its planted fault 166 s. Its last line was `SIGNOFF OPEN`, with every failing item on the pending list.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone of 9bfcb00 with an empty HOME it took 2931 s of wall time on 8 cores, of which the column's spec check took 2285 s and its planted fault 387 s. Its last line was `SIGNOFF OPEN`, with every failing item on the pending list.
 
 ## Column ports
 
@@ -137,7 +137,7 @@ Hot-carrier stress is not in the kit's models, so the benches model it. The thre
 |---|---|
 | cells/ | hcisa_cell and its parts, one subcircuit a file, and the estimated wire loads |
 | layout/ | Magic Tcl that draws hcisa_cell from the kit's device generators |
-| crossings/ | the configuration of the crossing corners, run by `make crossings` outside CI |
+| crossings/ | the configuration of the crossing corners, run by `make -j4 crossings` outside CI |
 | column/ | stress gate, power clamp, drivers, element wrapper, column netlist and its wire loads |
 | rtl/ | hcipuf_sequencer |
 | benches/ | ngspice decks, the sequencer's d_cosim wrapper, the aging wrapper |

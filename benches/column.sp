@@ -14,32 +14,21 @@ vvstress vstress_force 0 {vstress}
 rvstress vstress_force vstress 1
 
 * Hold the shared inputs at mid-rail
-* The differential staircase runs from -60 mV to +60 mV in 2 mV steps, one
+* The differential staircase runs from -60 mV to +60 mV in 4 mV steps, one
 * evaluation a step, and returns to zero before the reinforcement. Each step
 * lands while saen is low and settles over 8 time constants. The 10 pF at each
 * pin holds the kickback of 16 elements under 1 mV.
 vstair stair 0 pwl(
-+ 0 -0.06 147n -0.060 147.1n -0.058 177n -0.058 177.1n -0.056 207n -0.056
-+ 207.1n -0.054 237n -0.054 237.1n -0.052 267n -0.052 267.1n -0.050 297n -0.050
-+ 297.1n -0.048 327n -0.048 327.1n -0.046 357n -0.046 357.1n -0.044 387n -0.044
-+ 387.1n -0.042 417n -0.042 417.1n -0.040 447n -0.040 447.1n -0.038 477n -0.038
-+ 477.1n -0.036 507n -0.036 507.1n -0.034 537n -0.034 537.1n -0.032 567n -0.032
-+ 567.1n -0.030 597n -0.030 597.1n -0.028 627n -0.028 627.1n -0.026 657n -0.026
-+ 657.1n -0.024 687n -0.024 687.1n -0.022 717n -0.022 717.1n -0.020 747n -0.020
-+ 747.1n -0.018 777n -0.018 777.1n -0.016 807n -0.016 807.1n -0.014 837n -0.014
-+ 837.1n -0.012 867n -0.012 867.1n -0.010 897n -0.010 897.1n -0.008 927n -0.008
-+ 927.1n -0.006 957n -0.006 957.1n -0.004 987n -0.004 987.1n -0.002 1017n -0.002
-+ 1017.1n 0.000 1047n 0.000 1047.1n 0.002 1077n 0.002 1077.1n 0.004 1107n 0.004
-+ 1107.1n 0.006 1137n 0.006 1137.1n 0.008 1167n 0.008 1167.1n 0.010 1197n 0.010
-+ 1197.1n 0.012 1227n 0.012 1227.1n 0.014 1257n 0.014 1257.1n 0.016 1287n 0.016
-+ 1287.1n 0.018 1317n 0.018 1317.1n 0.020 1347n 0.020 1347.1n 0.022 1377n 0.022
-+ 1377.1n 0.024 1407n 0.024 1407.1n 0.026 1437n 0.026 1437.1n 0.028 1467n 0.028
-+ 1467.1n 0.030 1497n 0.030 1497.1n 0.032 1527n 0.032 1527.1n 0.034 1557n 0.034
-+ 1557.1n 0.036 1587n 0.036 1587.1n 0.038 1617n 0.038 1617.1n 0.040 1647n 0.040
-+ 1647.1n 0.042 1677n 0.042 1677.1n 0.044 1707n 0.044 1707.1n 0.046 1737n 0.046
-+ 1737.1n 0.048 1767n 0.048 1767.1n 0.050 1797n 0.050 1797.1n 0.052 1827n 0.052
-+ 1827.1n 0.054 1857n 0.054 1857.1n 0.056 1887n 0.056 1887.1n 0.058 1917n 0.058
-+ 1917.1n 0.060 1947n 0.060 1947.1n 0)
++ 0 -0.060 147n -0.060 147.1n -0.056 177n -0.056 177.1n -0.052 207n -0.052 207.1n
++ -0.048 237n -0.048 237.1n -0.044 267n -0.044 267.1n -0.040 297n -0.040 297.1n
++ -0.036 327n -0.036 327.1n -0.032 357n -0.032 357.1n -0.028 387n -0.028 387.1n
++ -0.024 417n -0.024 417.1n -0.020 447n -0.020 447.1n -0.016 477n -0.016 477.1n
++ -0.012 507n -0.012 507.1n -0.008 537n -0.008 537.1n -0.004 567n -0.004 567.1n
++ 0.000 597n 0.000 597.1n 0.004 627n 0.004 627.1n 0.008 657n 0.008 657.1n 0.012 687n
++ 0.012 687.1n 0.016 717n 0.016 717.1n 0.020 747n 0.020 747.1n 0.024 777n 0.024
++ 777.1n 0.028 807n 0.028 807.1n 0.032 837n 0.032 837.1n 0.036 867n 0.036 867.1n
++ 0.040 897n 0.040 897.1n 0.044 927n 0.044 927.1n 0.048 957n 0.048 957.1n 0.052 987n
++ 0.052 987.1n 0.056 1017n 0.056 1017.1n 0.060 1047n 0.060 1047.1n 0)
 bin1 in1_force 0 v={vdd/2} + v(stair)/2
 bin2 in2_force 0 v={vdd/2} - v(stair)/2
 rin1 in1_force in1 100
@@ -58,12 +47,12 @@ rrst rst_force rst_n 50
 * Evaluate once a staircase step, then once to read the column back
 * The read pulse reaches the first clock edge after busy falls, and the
 * measures check that the response loads after that fall.
-veval_steps eval_steps 0 pulse(0 {vdd} 122n 100p 100p 9.9n 30n 61)
-veval_read eval_force eval_steps pwl(0 0 3977n 0 3977.1n {vdd} 3987n {vdd} 3987.1n 0)
+veval_steps eval_steps 0 pulse(0 {vdd} 122n 100p 100p 9.9n 30n 31)
+veval_read eval_force eval_steps pwl(0 0 3077n 0 3077.1n {vdd} 3087n {vdd} 3087.1n 0)
 reval eval_force eval 50
 
 * Start one reinforcement after the staircase
-vstart start_force 0 pwl(0 0 1952n 0 1952.1n {vdd} 1962n {vdd} 1962.1n 0)
+vstart start_force 0 pwl(0 0 1052n 0 1052.1n {vdd} 1062n {vdd} 1062.1n 0)
 rstart start_force start 50
 
 * Set stress code 11, 12 x 2^4 cycles or 129 s modelled
@@ -88,6 +77,12 @@ xseq clk rst_n power_good start eval code0 code1 code2 code3
 .control
 set num_threads=1
 
+* Keep the truncation tolerance at its default of 7
+* ngspice lowers it to 1 for the whole circuit when XSPICE devices are
+* present (the sequencer's d_cosim), which costs about 40% more Newton
+* iterations. The element benches, which have no XSPICE devices, run at 7.
+set xtrtol=7
+
 * Save the nodes the figures need
 save v(busy) v(valid) v(in1) v(in2) v(xcol.vrail) i(vvdd)
 let i = 0
@@ -102,7 +97,7 @@ end
 * Run the whole sequence
 * The clock edges bound every step, so the largest step only matters in the
 * quiet stretch of each half cycle.
-tran 1n 4010n 0 10n
+tran 1n 3110n 0 10n
 
 * Every reading starts from a value no signal can take, because a measure
 * or a vector that is not found leaves the old value in place. Any reading
@@ -155,9 +150,9 @@ echo "VDD current during stress $&vdd_ua uA drawn, $&vdd_element_ua uA an elemen
 
 * Index the response of each staircase step
 * Step k is loaded 28 ns after its input lands at 117 ns + k x 30 ns.
-let step_index = vector(61)
+let step_index = vector(31)
 let k = 0
-while k lt 61
+while k lt 31
   let step_index[k] = floor(mean(time lt (150e-9 + k*30e-9)) * length(time))
   let k = k + 1
 end
@@ -253,7 +248,7 @@ while i lt 16
   * Find the first flip of the staircase
   let flip = -1
   let k = 0
-  while k lt 61
+  while k lt 31
     if flip lt 0
       let level = v(resp{$e})[step_index[k]]
       if level lt vhalf
@@ -273,9 +268,9 @@ while i lt 16
     setcs before = "below -60 mV"
   end
   setcs after = "shifted by $&shift_mv mV"
-  let offset_mv = -61 + 2*flip
+  let offset_mv = -62 + 4*flip
   if flip lt 0
-    let offset_mv = 61
+    let offset_mv = 62
   end
   if flip gt 0
     setcs before = "$&offset_mv mV"
@@ -286,7 +281,7 @@ while i lt 16
   end
 
   * Keep the smallest offset after stress
-  * An offset beyond the staircase counts as its end, plus or minus 61 mV.
+  * An offset beyond the staircase counts as its end, plus or minus 62 mV.
   if abs(moved_mv) lt after_min
     let after_min = abs(moved_mv)
     let after_min_element = i

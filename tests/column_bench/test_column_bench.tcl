@@ -9,16 +9,16 @@ file mkdir $build
 # Schedule of the bench, in ns
 set first_load 145.5
 set step 30.0
-set start_load 1955.5
-set busy_end 3975.5
-set read_load 4005.5
-set rail_up 2006.0
-set rail_down 3928.0
+set start_load 1055.5
+set busy_end 3075.5
+set read_load 3105.5
+set rail_up 1106.0
+set rail_down 3028.0
 set vdd 1.8
 
 # Describe one element
 # side is the stressed side, selected and unselected the Vds in the middle of
-# the stress window, flip the first staircase step that reads 0 (61 for none).
+# the stress window, flip the first staircase step that reads 0 (31 for none).
 proc element {p1 side selected unselected flip bit shift} {
     return [dict create p1 $p1 side $side selected $selected unselected $unselected \
                 flip $flip bit $bit shift $shift]
@@ -116,7 +116,7 @@ proc write_stubs {path elements options} {
         set pairs [list 0 0]
         if {$flip > 0} {
             lappend pairs $first_load $vdd
-            if {$flip < 61} {
+            if {$flip < 31} {
                 lappend pairs [expr {$first_load + $flip * $step}] 0
             }
         }
@@ -207,16 +207,16 @@ proc known_column {} {
     for {set i 0} {$i < 16} {incr i} {
         set p1 [expr {$i % 2}]
         set side [expr {$p1 ? 1 : 2}]
-        lappend elements [element $p1 $side [expr {2.55 + 0.005 * $i}] 0.01 [expr {20 + $i}] $p1 0.158]
+        lappend elements [element $p1 $side [expr {2.55 + 0.005 * $i}] 0.01 [expr {10 + $i}] $p1 0.158]
     }
-    lset elements 2 [element 0 2 2.65 0.01 22 0 0.158]
-    lset elements 12 [element 0 2 2.50 0.01 32 0 0.158]
-    lset elements 3 [element 1 1 2.60 0.10 23 1 0.158]
-    lset elements 7 [element 1 1 2.60 -0.15 27 1 0.158]
-    lset elements 5 [element 1 2 2.60 0.01 25 1 0.158]
-    lset elements 9 [element 1 1 2.60 0.01 29 0 0.158]
+    lset elements 2 [element 0 2 2.65 0.01 11 0 0.158]
+    lset elements 12 [element 0 2 2.50 0.01 16 0 0.158]
+    lset elements 3 [element 1 1 2.60 0.10 13 1 0.158]
+    lset elements 7 [element 1 1 2.60 -0.15 14 1 0.158]
+    lset elements 5 [element 1 2 2.60 0.01 15 1 0.158]
+    lset elements 9 [element 1 1 2.60 0.01 19 0 0.158]
     lset elements 0 [element 0 2 2.60 0.01 0 0 0.158]
-    lset elements 15 [element 1 1 2.60 0.01 61 1 0.158]
+    lset elements 15 [element 1 1 2.60 0.01 31 1 0.158]
     return $elements
 }
 
@@ -237,25 +237,25 @@ expect "vds_unselected is 0.15 V" [near [figure $output vds_unselected] {0.15} 0
 expect "response word [response_word $elements]" \
     [regexp -line "^response = [response_word $elements]\$" $output]
 expect "xe7 offset moves up by dVth" \
-    [regexp -line {^xe7: p1 1, stressed N1, read 1, dVth 158 mV, offset before -7 mV, after 151 mV, reinforced$} $output]
+    [regexp -line {^xe7: p1 1, stressed N1, read 1, dVth 158 mV, offset before -6 mV, after 152 mV, reinforced$} $output]
 expect "xe12 offset moves down by dVth" \
-    [regexp -line {^xe12: p1 0, stressed N2, read 0, dVth 158 mV, offset before 3 mV, after -155 mV, reinforced$} $output]
+    [regexp -line {^xe12: p1 0, stressed N2, read 0, dVth 158 mV, offset before 2 mV, after -156 mV, reinforced$} $output]
 expect "xe5 stressed on the winning side" [regexp -line {^xe5: .*stressed N2, .*, not reinforced$} $output]
 expect "xe9 reads back the wrong bit" [regexp -line {^xe9: .*read 0, .*, not reinforced$} $output]
 expect "xe0 offset below the staircase" [regexp -line {^xe0: .*offset before below -60 mV} $output]
 expect "xe15 offset above the staircase" [regexp -line {^xe15: .*offset before above 60 mV} $output]
 expect "VDD draws 10 uA an element during stress" \
     [regexp -line {^VDD current during stress 160(\.0*)? uA drawn, 10(\.0*)? uA an element$} $output]
-expect "smallest offset after stress is 139 mV at xe1" \
-    [regexp -line {^smallest offset after stress 139 mV at xe1, 6\.31818 pre-stress sigma$} $output]
+expect "smallest offset after stress is 124 mV at xe14" \
+    [regexp -line {^smallest offset after stress 124 mV at xe14, 5\.63636 pre-stress sigma$} $output]
 
 puts "column_bench: known column in reverse order"
 set output [run_case reversed [lreverse $elements]]
 expect "reinforced_bits is 14" [near [figure $output reinforced_bits] {14} 0]
 expect "vds_selected is 2.50 and 2.65 V" [near [figure $output vds_selected] {2.50 2.65} 0.001]
 expect "vds_unselected is 0.15 V" [near [figure $output vds_unselected] {0.15} 0.001]
-expect "smallest offset after stress is 139 mV at xe14" \
-    [regexp -line {^smallest offset after stress 139 mV at xe14, } $output]
+expect "smallest offset after stress is 124 mV at xe1" \
+    [regexp -line {^smallest offset after stress 124 mV at xe1, } $output]
 
 puts "column_bench: busy never falls"
 set output [run_case busy_stuck $elements {busy_stuck 1}]

@@ -70,15 +70,16 @@ module logic_tb;
     always @(posedge clk) begin
         #1;
         if (!in_reset) begin
-            bit evaluation_ended;
+            bit evaluation_ended, started;
             evaluation_ended = last_controls == EVALUATE_CONTROLS && !saen;
+            started = busy && last_controls == IDLE_CONTROLS;
 
             if (rail_on && !(stress && last_stress)) begin
                 monitor_failures++;
                 check(1'b0, "rail_on high before stress was high on the previous edge");
             end
 
-            if (busy && last_controls == IDLE_CONTROLS) response_held_clear = 1'b1;
+            if (started) response_held_clear = 1'b1;
 
             if (response_held_clear && !evaluation_ended && (response !== '0 || valid !== 1'b0)) begin
                 monitor_failures++;
@@ -91,7 +92,7 @@ module logic_tb;
                 check(response === last_out,
                       $sformatf("response %h loaded, column out was %h", response, last_out));
                 response_held_clear = 1'b0;
-            end else if (response !== last_response && response !== '0) begin
+            end else if (response !== last_response && !(started && response === '0)) begin
                 monitor_failures++;
                 check(1'b0, $sformatf("response moved from %h to %h outside an evaluation",
                                       last_response, response));
@@ -230,7 +231,7 @@ module logic_tb;
     endtask
 
     logic [N-1:0] result;
-    int           reinforced;
+    logic [3:0]   codes [4] = '{4'd11, 4'd0, 4'd3, 4'd15};
 
     initial begin
         $display("logic_tb: N = %0d, PRESCALE = %0d, clock %0.1f ns", N, PRESCALE, CLOCK_NS);
@@ -250,11 +251,8 @@ module logic_tb;
         $display("logic_tb: response %h", result);
 
         // Reinforce, then read the captured polarities back
-        reinforced = 0;
         for (int pass = 0; pass < 4; pass++) begin
-            logic [3:0] code;
-            code = pass == 0 ? 4'd11 : pass == 1 ? 4'd0 : pass == 2 ? 4'd3 : 4'd15;
-            reinforce(code);
+            reinforce(codes[pass]);
             $display("logic_tb: captured polarities %h", captured);
             check(pass == 0 || captured === result,
                   $sformatf("captured %h after a reinforcement that read %h", captured, result));
@@ -263,7 +261,6 @@ module logic_tb;
                 check(result === captured,
                       $sformatf("response %h after reinforcement, captured %h", result, captured));
             end
-            reinforced++;
         end
         check(captured != '0 && captured != '1, $sformatf("captured polarities %h hold both values", captured));
 
@@ -299,7 +296,7 @@ module logic_tb;
         evaluate(result);
         check(result === captured, $sformatf("response %h after the aborts, captured %h", result, captured));
 
-        $display("logic_tb: %0d checks, %0d from the monitor", checks, monitor_failures);
+        $display("logic_tb: %0d checks, %0d failures found by the edge monitor", checks, monitor_failures);
         $display("logic_tb: failures = %0d", failures);
         $finish;
     end

@@ -56,7 +56,8 @@ netlists and benches, and its column run at tt written out for one element.
      - Reset clears rail_on and stress and sets isolate at once, without the
        clock. Isolation reopens only two cycles after reset is released.
      - oxide bench, rst_n asserted in the middle of a stress (oxide_safety
-       row); the sequencer's reset values in its own Icarus test.
+       row); the logic bench, which aborts every step with the clock held
+       (logic_bench row); the Icarus reset test (reset_test row).
    * - R5
      - With VDD absent the shifters power up selected, so switches and
        footers conduct 0.56 to 0.91 mA per element from VSTRESS and the
@@ -170,7 +171,8 @@ netlists and benches, and its column run at tt written out for one element.
        it into its asynchronous reset. A stress needs a fresh fire and
        capture.
      - oxide bench, VDD lost and restored with rst_n high while the rail
-       must stay down; the sequencer's own test.
+       must stay down; the logic bench, which drops power_good in every step
+       and then needs a fresh fire and capture (logic_bench row).
    * - R16
      - At rail-off the discharge device turned on while the header gate was
        still climbing, so VSTRESS fed the discharge device for a moment

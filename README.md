@@ -49,7 +49,11 @@ Every figure below comes from the CI run of `signoff run` on a clean clone of co
 | start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.437 and 0.435 uA (slow), 0.390 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | error_rate, zero_errors, model_agreement | | not built | | model |
-| logic_bench, reset_test, slacks, route_violations | | not built | | logic |
+| logic_bench | no failed check | 0 of 477 checks failed | logic (`signoff sim signoff/hcipuf.toml logic`) | sequencer RTL with the column model |
+| reset_test | no unknown output | 0 unknown bits in 447 samples of ten reset timings | logic | sequencer RTL in Icarus |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | 1.151 ns, 0.2248 ns | flow (`signoff sim signoff/hcipuf.toml flow`) | routed sequencer, slow Liberty alone |
+| setup_slack_fast, hold_slack_fast | at least 0 ns | 7.0372 ns, 0.1651 ns | flow | routed sequencer, fast Liberty alone |
+| route_violations | none | 0 | flow | routed sequencer |
 
 The per-corner oxide, start-up and well figures are those of the six `signoff sim signoff/hcipuf.toml oxide --corner C --at vddh=V` runs on the same design, which CI repeated (six values from 1.7457 to 2.0493 V). In the column run at tt (`signoff sim signoff/hcipuf.toml column --corner tt`) the smallest offset after stress is 148.8 mV, 6.8 times the pre-stress sigma, and the column draws 0.58 uA from VDD during stress.
 
@@ -73,7 +77,7 @@ The element is clean in Magic's full rules and in KLayout's deck and matches its
 
 ## Getting started
 
-You need the tools of this machine's image: ngspice 45 with XSPICE and the Icarus d_cosim shim, Icarus Verilog, Tcl 8.6 with tcllib, GNU make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with XSPICE and the Icarus d_cosim shim, Icarus Verilog, Verilator 5, OpenROAD with its flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcllib, GNU make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Reinforce and read the column at typical (tt, 1.8 V, 25 C, two fixed mismatch draws), printing the response, every element's captured polarity, stressed side, threshold shift and offsets before and after:
 
@@ -127,6 +131,12 @@ The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, t
 
 A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock. Stress to the elements falls only once the stress gate reports the rail discharged (rail_up low), so an abort by reset or by the loss of VDD reaches the isolated state with both drains grounded.
 
+## Sequencer logic and flow
+
+The logic bench (`benches/logic.tcl`) builds the sequencer at PRESCALE 4 with the 16-element column model in Verilator and runs it through reinforcements with stress codes 11, 0, 3, 15 and 2 and through evaluations. It checks the order and length of every step, that rail_on rises only after stress, that the response port holds zero with valid low from a start until the next evaluation, and that each reinforced response equals the polarities that the model captured. It then aborts every step, once by rst_n and once by power_good, with the clock held, and expects the isolated state at once and isolate to fall on the third rising edge after release. The model reads a fixed bench parameter file (`tests/cases/logic/column_params.txt`), not a fit. The same command runs the Icarus reset test, which starts ten sequencers from unknown inputs, resets each at its own time (at time zero, on, just before and just after a clock edge, with the clock stopped, as a 1 ns pulse, and by power_good) and counts unknown output bits.
+
+`flow/flow.tcl` runs the sequencer at PRESCALE 30 through the stock OpenROAD flow on sky130hd in its own run folder, with both Liberty corners (ss_100C_1v60 and ff_n40C_1v95), a 100 MHz clock and a 5% derate on cells and nets. It then times the routed design with each Liberty loaded alone and the extracted SPEF, and counts the detailed router's remaining violations and the antenna violations. It takes about 5 CPU minutes on two threads.
+
 ## Aging model
 
 Hot-carrier stress is not in the kit's models, so the benches model it. The threshold of an input device rises by dVth = 150 mV x (a / 125 s)^0.45, with stress age a = integral of K x F(Vds)^(1/0.45) dt. F(2.65 V) = 1 and F falls linearly to zero at 1 V. K = 2^(30 - PRESCALE) is the time acceleration of a bench and applies while the stress rail is up. The exponent and F are assumptions, and 150 mV after 125 s is the specification's design value. The shift is a gate-series source on the element's input port, placed by a bench replacement of the element wrapper (`benches/aging_element.spice`) and driven by the Vds read on the element's labelled nets, so it also works on an extracted cell.
@@ -140,6 +150,7 @@ Hot-carrier stress is not in the kit's models, so the benches model it. The thre
 | crossings/ | the configuration of the crossing corners, run by `make -j4 crossings` outside CI |
 | column/ | stress gate, power clamp, drivers, element wrapper, column netlist and its wire loads |
 | rtl/ | hcipuf_sequencer |
+| flow/ | the sequencer's settings, constraints and script for the stock OpenROAD flow |
 | benches/ | ngspice decks, the sequencer's d_cosim wrapper, the aging wrapper |
 | signoff/ | the sign-off configurations of the column and of the drawn element, the copies of the locked limits, the pending list |
 | tests/ | the project's own tests, planted faults (tests/faults), test inputs (tests/cases) |

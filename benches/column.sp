@@ -322,8 +322,9 @@ end
 echo "response = 0x$word"
 
 * Compare the smallest offset after stress with the spread before it
-* The 22.0 mV is the pre-stress offset sigma of element_mc at tt, 64 samples.
-let after_sigma = after_min/22.0
+* The 19.8 mV is the pre-stress offset sigma of element_mc at tt, 64 samples,
+* on the extracted element (offset_sigma row in CI).
+let after_sigma = after_min/19.8
 echo "smallest offset after stress $&after_min mV at xe$&after_min_element, $&after_sigma pre-stress sigma"
 
 * Print the figures, or stop the run without them

@@ -247,7 +247,7 @@ expect "xe15 offset above the staircase" [regexp -line {^xe15: .*offset before a
 expect "VDD draws 10 uA an element during stress" \
     [regexp -line {^VDD current during stress 160(\.0*)? uA drawn, 10(\.0*)? uA an element$} $output]
 expect "smallest offset after stress is 124 mV at xe14" \
-    [regexp -line {^smallest offset after stress 124 mV at xe14, 5\.63636 pre-stress sigma$} $output]
+    [regexp -line {^smallest offset after stress 124 mV at xe14, 6\.26263 pre-stress sigma$} $output]
 
 puts "column_bench: known column in reverse order"
 set output [run_case reversed [lreverse $elements]]

@@ -107,3 +107,23 @@ layout-picture: layout
 	    view.zoom_fit(); \
 	    view.save_image(sys.argv[2], 520, 600)' \
 	    build/layout/hcisa_cell.gds doc/hcisa_cell_layout.png
+
+# Datasheet plots
+# The plots are drawn from a finished signoff run folder, which holds
+# spec/values.csv and the benches' logs. matplotlib comes from PyPI into a
+# venv under build/, so nothing outside the build folder is touched.
+DATASHEET_RUN := build/signoff/hcipuf
+DATASHEET_PLOTS := offsets error_rate
+PLOT_VENV := build/plot-venv
+PLOT_PYTHON := python3
+MATPLOTLIB := matplotlib==3.11.2
+.PHONY: datasheet-plots
+
+datasheet-plots: $(PLOT_VENV)/installed
+	$(PLOT_VENV)/bin/python doc/datasheet_plots.py $(DATASHEET_RUN) --plots $(DATASHEET_PLOTS) --out doc
+
+$(PLOT_VENV)/installed:
+	rm -rf $(PLOT_VENV)
+	$(PLOT_PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet $(MATPLOTLIB)
+	touch $@

@@ -155,6 +155,7 @@ Hot-carrier stress is not in the kit's models, so the benches model it. The thre
 | signoff/ | the sign-off configurations of the column and of the drawn element, the copies of the locked limits, the pending list |
 | tests/ | the project's own tests, planted faults (tests/faults), test inputs (tests/cases) |
 | doc/ | the design review table, the crossings, the layout picture and the notes on design failures (doc/notes) |
+| doc/datasheet.md | the datasheet for integrating the column, with its plots (`make datasheet-plots`) |
 
 ## Open items
 

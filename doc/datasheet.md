@@ -1,0 +1,253 @@
+# HCI-reinforced PUF column datasheet
+
+The column delivers a 16-bit physically unclonable response for the key store of a secure microcontroller on sky130A. Each of its 16 elements is a StrongARM sense amplifier whose two inputs sit at mid-rail, so an element resolves to the sign of its own mismatch offset. A one-time reinforcement at production fires every element, stores its polarity and then stresses the losing input NMOS with hot carriers from a 2.8 V tester rail. The threshold of that device rises, the offset grows in the direction it already had, and elements that would flip across supply and temperature become stable. A SystemVerilog sequencer runs the reinforcement and every evaluation from one clock.
+
+## Pins
+
+| Pin | Direction | Domain | Range | Function |
+|---|---|---|---|---|
+| clk | input | VDD | 100 MHz nominal | sequencer clock, which also times the stress |
+| rst_n | input | VDD | active low | asynchronous assert, release synchronised over two clk edges |
+| start | input | VDD | synchronous to clk | a rising edge starts one reinforcement |
+| eval | input | VDD | synchronous to clk | a rising edge starts one evaluation |
+| stress_code[3:0] | input | VDD | stable at the clk edge that takes start | stress length |
+| response[15:0] | output | VDD | | response register, loaded at the end of an evaluation |
+| valid | output | VDD | | response holds a fresh evaluation |
+| busy | output | VDD | | high for the whole reinforcement |
+| in1, in2 | input | analog | VDD/2 | shared inputs of all elements, both held at mid-rail |
+| VDD | supply | | 1.6 to 1.95 V | thin-oxide devices, drivers and sequencer |
+| VDDH | supply | | 2.97 to 3.63 V | level shifters, power clamp and thick-oxide wells |
+| VSTRESS | supply | | 2.8 V during reinforcement, 0 V or open in the field | stress rail from the tester |
+| VSS | ground | | 0 V | |
+
+VDDH and VSTRESS reach only thick-oxide (g5v0d10v5) devices. The column is specified from -20 to 85 C, and the reinforcement is made at 25 C. In verification the clock came through 50 ohm with 100 ps edges, and in1 and in2 were each held through 100 ohm with 10 pF at the pin, which keeps the kickback of 16 elements under 1 mV. Give in1 and in2 a mid-rail source at least as stiff.
+
+## Power sequence
+
+Every drain reset PMOS of an element has its source on VDD and its n-well on VDDH, and the stress switches and the column's stress header also sit in n-wells on VDDH. You must therefore keep VDD and VSTRESS each at most 0.3 V above VDDH at all times, through power-up and power-down.
+
+1. Raise VDDH first, or raise VDD and VDDH together with VDD never more than 0.3 V above VDDH.
+2. Raise VSTRESS only once VDDH is up, and only for the reinforcement. It can come before or after VDD.
+3. Power down in the reverse order: VSTRESS, VDD, then VDDH.
+
+Ramp VDDH and VSTRESS from 0 V to full over at least 2 us. The column carries 3.6 pF of MIM capacitance on each of VDDH, VSTRESS and the stress rail, and a faster ramp charges it through the header and the well junctions as start-up current.
+
+While VDD is below about 1.1 V, the power clamp holds every element isolated, keeps the stress header off with the rail discharged, and holds the sequencer in reset through power_good.
+
+During a reinforcement the tester supply must both source and sink current on VSTRESS. The oxide bench, which feeds VSTRESS through 10 nH and 1 ohm of force line, reads the peaks below (CI run, worse of the two VDDH ends).
+
+| Corner | Drawn at a rail edge | Returned as the rail falls | Highest VSTRESS pin |
+|---|---|---|---|
+| tt | 1.77 mA | 2.03 mA | 2.98 V |
+| slow | 0.69 mA | 1.90 mA | 2.95 V |
+| fast | 2.90 mA | 2.31 mA | 3.01 V |
+
+## Modes
+
+The sequencer sets the mode of all 16 elements through isolate and stress.
+
+| Mode | isolate | stress | Isolation devices | Stress switches | Footers |
+|---|---|---|---|---|---|
+| normal | 0 | 0 | both on | both off | both off |
+| isolated | 1 | 0 | both off | both on, with the rail at 0 V | both on, so d1 = d2 = 0 V |
+| stress of N1 (p1 = 1) | 1 | 1 | side 1 off | switch 1 on | footer on d2 on |
+
+The stress of N2 (p1 = 0) is the mirror image. The weaker input device leaves its own output high, so an element whose N1 has the higher threshold captures p1 = 1 and has N1 stressed. The response bit is out1.
+
+## Reinforcement
+
+A rising edge of start while the sequencer is idle begins the steps below at the clk edge that first samples start high, and that edge also samples stress_code.
+
+| Step | Cycles | saen | capture | isolate | stress | rail_on | Effect |
+|---|---|---|---|---|---|---|---|
+| fire | 2 | 1 | 0 | 0 | 0 | 0 | every element resolves its offset |
+| capture | 1 | 1 | 1 | 0 | 0 | 0 | the polarity latch follows the outputs |
+| isolate | 1 | 1 | 0 | 1 | 0 | 0 | both drains are grounded and cut from the latch |
+| select | 1 | 1 | 0 | 1 | 1 | 0 | only the losing side keeps its switch, and the footer holds the other drain, with the rail still at 0 V |
+| stress | (code + 1) x 2^30 | 1 | 0 | 1 | 1 | 1 | the rail carries VSTRESS to the losing drain |
+| drain | 2 | 1 | 0 | 1 | 1 | 0 | the rail falls and pulls the stressed drain down through its switch |
+| discharge | 2 | 1 | 0 | 1 | 0 | 0 | the isolated state returns with both drains grounded |
+| release | 1 | 1 | 0 | 0 | 0 | 0 | the isolation devices conduct again |
+| idle | | 0 | 0 | 0 | 0 | 0 | normal mode |
+
+saen stays high from fire to release, so that the tail carries the stress current. busy is high for all 10 + (code + 1) x 2^30 cycles. From start until the next evaluation the response port holds zero with valid low, so a response bit leaves the column only through an evaluation.
+
+The stress length below is for the sequencer's PRESCALE of 30, which is its default and the silicon setting, at 100 MHz. The benches run the sequencer at a PRESCALE of 4.
+
+| Code | Stress | Code | Stress |
+|---|---|---|---|
+| 0 | 10.7 s | 8 | 96.6 s |
+| 1 | 21.5 s | 9 | 107.4 s |
+| 2 | 32.2 s | 10 | 118.1 s |
+| 3 | 42.9 s | 11 | 128.8 s |
+| 4 | 53.7 s | 12 | 139.6 s |
+| 5 | 64.4 s | 13 | 150.3 s |
+| 6 | 75.2 s | 14 | 161.1 s |
+| 7 | 85.9 s | 15 | 171.8 s |
+
+Use code 11. It is the shortest stress above the 125 s at which the aging model gives its design shift of 150 mV, and it is the code that the column bench runs.
+
+## Evaluation
+
+A rising edge of eval while the sequencer is idle raises saen for two cycles (20 ns at 100 MHz), from the clk edge that first samples eval high. valid falls as saen rises. On the clk edge that ends the second cycle, saen falls and the response register takes the 16 element outputs with valid high. The outputs are valid well inside that window, because an element decides within 3 ns at the slow corner.
+
+Edges of start or eval that arrive while a reinforcement or an evaluation is running are not stored. When both rise at the same edge, start is taken.
+
+## Reset and loss of VDD
+
+A low rst_n, or VDD below the power clamp's trip, acts at once and without the clock. saen, capture, stress and rail_on fall, isolate rises, and busy, valid and response clear. The column drivers keep stress high at the elements until the stress gate reports the rail discharged, so an abort during a stress always ends in the isolated state with both drains grounded. After rst_n rises, isolate falls on the third rising clk edge and the column returns to normal mode. A start or eval held high through the release is not taken, so give a fresh rising edge. A reinforcement that a reset or a loss of VDD cut short is not resumed. A new start repeats it from a fresh fire and capture.
+
+## Characteristics
+
+Every figure below comes from one of these runs.
+
+| Run | Command | Design | Last line |
+|---|---|---|---|
+| CI | `.ci/run` on a clean clone of 8b3fdd1, which runs `signoff run signoff/hcipuf.toml`, `signoff run signoff/hcisa_cell.toml` and `make energy-schematic` | 8b3fdd1, with the circuits, layout and sequencer of this release and the column bench on a 2 mV staircase | SIGNOFF OPEN (hcipuf), SIGNOFF PASS (hcisa_cell) |
+| column-tt | `signoff sim signoff/hcipuf.toml column --corner tt` | ee03671, the column bench on a 4 mV staircase | not a sign-off |
+| logic | `signoff sim signoff/hcipuf.toml logic` | ce6aa94 | not a sign-off |
+| flow | `signoff sim signoff/hcipuf.toml flow` | ce6aa94 | not a sign-off |
+| crossings | `make -j4 crossings` | f857e7b, same circuits as CI | not a sign-off |
+| model | the model bench in `signoff run signoff/hcipuf.toml` | not run yet | |
+
+In the source column, "extracted" means the drawn element, extracted by Magic with its wiring capacitance, inside the schematic column (kit standard cells at transistor level, stress gate, power clamp, estimated column wire loads and junction areas). "Schematic" is the element with its estimated wire loads, and "model" is the real-number column model in Verilator.
+
+Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C, fast is ff at 1.95 V and 85 C):
+
+| Row | Limit | Min | Typical (tt) | Max | Source | Run |
+|---|---|---|---|---|---|---|
+| function | 16 of 16 | 16 | 16 and 16 | 16 | extracted | CI |
+| stress_vds_selected | 2.4 to 2.9 V | 2.557 V (fast) | 2.695 to 2.712 V | 2.791 V (slow) | extracted | CI |
+| stress_vds_unselected | at most 0.2 V | 2.9 mV (slow) | 9.5 and 9.9 mV | 16.0 mV (fast) | extracted | CI |
+| oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.902 and 1.902 V | 2.049 V (fast), unmet | extracted | CI |
+| start_up | at most 1 uA an element | 0.388 uA (fast) | 0.417 and 0.416 uA | 0.437 uA (slow) | extracted | CI |
+| well_forward | at most 1 uA an element | -0.00056 uA (fast) | -0.00029 and -0.00034 uA | -0.00013 uA (slow) | extracted | CI |
+| error_rate | at most 0.1 % | not run yet | not run yet | not run yet | model | model |
+| zero_errors (stretch) | 0 % | not run yet | not run yet | not run yet | model | model |
+| model_agreement | at most 3 mV | not run yet | not run yet | not run yet | model | model |
+
+The column rows ran two mismatch samples at each corner. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward is the project's own row for the power sequence. It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH. The column-tt run gives the same function and stress figures at tt to within 0.01 mV (16 and 16, 2.695 to 2.712 V, 9.5 and 9.9 mV).
+
+Rows judged at one corner:
+
+| Row | Limit | Corner | Figure | Source | Run |
+|---|---|---|---|---|---|
+| function_tt | 16 of 16 | tt | 16 and 16 | extracted | CI, column-tt |
+| polarity_capture | at least 63 of 64 | tt | 64 of 64 | extracted | CI |
+| offset_sigma (stretch) | at least 20 mV | tt | 19.8 mV, missed | extracted | CI |
+| systematic_offset | at most 0.2 sigma | tt | 0.122 sigma (2.36 mV against a schematic sigma of 19.3 mV) | extracted, no mismatch | CI |
+| decision_time | at most 3 ns | slow | 2.898 ns | extracted | CI (hcipuf) |
+| decision_time | at most 3 ns | slow | 2.900 ns | extracted | CI (hcisa_cell) |
+| energy | at most 200 fJ | tt | 177.6 fJ, met | schematic | CI (`make energy-schematic`) |
+| energy, as judged by signoff | at most 200 fJ | tt | 241.0 fJ, open | extracted | CI (hcipuf) |
+
+Rows of the sequencer, which no transistor corner bears on:
+
+| Row | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| logic_bench | no failed check | 0 of 477 checks failed | sequencer RTL around the column model in Verilator | logic |
+| reset_test | no unknown output | 0 unknown bits in 447 samples of ten reset timings | sequencer RTL in Icarus | logic |
+| setup_slack_slow | at least 0 ns | 1.151 ns | routed sequencer, ss_100C_1v60 Liberty alone, 5% derate | flow |
+| hold_slack_slow | at least 0 ns | 0.2248 ns | the same | flow |
+| setup_slack_fast | at least 0 ns | 7.0372 ns | routed sequencer, ff_n40C_1v95 Liberty alone, 5% derate | flow |
+| hold_slack_fast | at least 0 ns | 0.1651 ns | the same | flow |
+| route_violations | none | 0 | routed sequencer | flow |
+
+## Offsets before and after reinforcement
+
+Before reinforcement the offsets of 64 mismatch instances at tt spread with a sigma of 19.8 mV (element_mc, CI) around the element's systematic offset of 2.36 mV. The column bench reads each element's offset before stress from the first flip on a differential input staircase, then reinforces with code 11 and adds the modelled threshold shift. A reading before stress is therefore good to half a staircase step, 1 mV in the CI run and 2 mV in the column-tt run.
+
+| Corner | Run | Offset before | Threshold shift | Smallest offset after |
+|---|---|---|---|---|
+| tt | CI | -47 to 43 mV | 147.4 to 149.1 mV | 148.8 mV |
+| slow | CI | -45 to 45 mV | 155.0 to 155.7 mV | 156.1 mV |
+| fast | CI | -47 to 41 mV | 134.9 to 137.0 mV | 136.6 mV |
+| tt | column-tt | -46 to 42 mV | 147.4 to 149.0 mV | 145.9 mV |
+
+Each line covers two samples of 16 elements. At tt the smallest offset after stress is 7.5 (CI) and 7.4 (column-tt) times the pre-stress sigma. The shift is smaller at fast, because the selected Vds is lower there (2.56 to 2.58 V against about 2.70 V at tt), and the modelled age grows as F(Vds)^(1/0.45). Element xe9 of sample 2 has an offset within 2 mV of zero. It captured p1 = 1 at tt and fast in the CI run and p1 = 0 at slow and in the column-tt run, and it was reinforced in the captured direction every time. The response of such an element is set by the reinforcement, not by the mismatch draw.
+
+![Offsets before and after reinforcement](datasheet_offsets.png)
+
+The plot shows the 96 elements of the CI run's six column runs. It was drawn by `make datasheet-plots DATASHEET_RUN=CLONE/build/signoff/hcipuf DATASHEET_PLOTS=offsets`, with CLONE the CI run's clone.
+
+## Error rate
+
+The model bench fits the real-number column model at each corner and runs 1600 elements in Verilator. It forms the golden response by the majority of 100 evaluations at 1.8 V and 25 C after the modelled stress. The error rate at a point is the largest share of bits that differ from the golden response in any of that point's 100 evaluations, and the error_rate row takes the worst of the nine points. The same run without reinforcement shows what the reinforcement gains.
+
+| Point | tt | tt, not reinforced | slow | slow, not reinforced | fast | fast, not reinforced |
+|---|---|---|---|---|---|---|
+| 1.6 V, -20 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.6 V, 25 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.6 V, 85 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.8 V, -20 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.8 V, 25 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.8 V, 85 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.95 V, -20 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.95 V, 25 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.95 V, 85 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+
+The column model is not part of this release, so none of these figures exists yet, and the error-rate plot (datasheet_error_rate.png) has not been drawn. `make datasheet-plots` draws it from the model runs of a sign-off folder once they exist.
+
+## Decision time and energy
+
+| Figure | Schematic | Extracted | Run |
+|---|---|---|---|
+| decision time, slow, 5 mV input, 10 fF load | not run yet | 2.898 ns (rising 2.639 ns, falling 2.898 ns) | CI (hcipuf) |
+| energy per evaluation, worse output level, tt | 177.6 fJ | 241.0 fJ | CI |
+| output high, output low | 177.6 fJ, 177.6 fJ | 240.3 fJ, 241.0 fJ | CI |
+| evaluation that changes the held bit | 235.4 fJ | 307.7 fJ | CI |
+| energy from VDDH per evaluation | 0.29 fJ | 1.33 fJ | CI |
+
+The energy bench fires 16 elements on the column drivers at 1.8 V and counts each element's share of the supply charge, drivers and a 10 fF load on out included. The schematic figures come from `make energy-schematic` and the extracted ones from the energy bench in `signoff run signoff/hcipuf.toml`. The specification states the decision time on the extracted element, and no schematic run of the decision bench has been made on this design.
+
+The energy row stands open. The specification states it on the schematic, where it is met, but signoff judges every row of the column configuration on the drawn element, which draws 241.0 fJ. The wiring that switches at every evaluation is about three times its estimate (saen, the parked keeper node keep, d1 and d2, out1 and out2, x1 and x2), about 22 fF more in all. Gating the keeper footer and shortening the saen spine and the drain straps would remove most of it, but the decision time has only 0.1 ns of margin on the same drawing. The design note "Element energy after extraction" gives the per-net figures. In normal use the held bit does not change, because a reinforced element gives the same bit at every evaluation.
+
+## Quiescent current
+
+| Condition | Schematic | Extracted | Run |
+|---|---|---|---|
+| idle, saen low, VDD per element | 31.8 nW (17.7 nA) | 32.9 nW (18.3 nA) | CI, energy bench, tt |
+| in stress, VDD for the whole column | not run | 0.580 and 0.591 uA (tt), 0.464 and 0.469 uA (slow), 2.83 and 2.79 uA (fast) | CI, column bench |
+
+The idle figure is the bench's leakage_nw, the mean VDD current from 150 to 158 ns of its transient, after five evaluations and with saen low, per element with its share of the column drivers. It was run at tt only. The bench does not report the idle current from VDDH.
+
+## Element layout
+
+![Element layout](hcisa_cell_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| area | 982.3 um2 | CI (hcisa_cell) |
+| extracted wiring capacitance | 180.7 fF | CI (hcisa_cell) |
+| DRC, Magic full rules and the KLayout deck | clean | CI (hcisa_cell) |
+| LVS against the schematic without its estimated wire loads | 95 devices and 12 ports match | CI (hcisa_cell) |
+| antenna and density rules | not run | CI (hcisa_cell) |
+
+The devices come from the kit's generators and are placed and wired by hand, with side 2 the mirror image of side 1. The thin NMOS and PMOS rows meet across a narrow gap, with the latch pair at the axis. The thick isolation devices, the input pair between its tail and an lvt dummy, and the stress switches with the drain resets stand below the core, so d1 is one vertical metal1 strap. The response and polarity latches stand above the core, and the select logic and level shifters beside it. The thick devices stand in guard-ringed wells of their own, and every thick PMOS well is on VDDH.
+
+## Estimates
+
+These parts of the characterisation are estimates, not simulated physics.
+
+- Comparator noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes an input-referred noise sigma estimated from a .noise analysis at the metastable point. No figure exists yet, because the model bench has not run.
+- Aging. Hot-carrier stress is not in the kit's models. The benches shift the threshold of each input device by dVth = 150 mV x (a / 125 s)^0.45, with the stress age a the integral of K x F(Vds)^(1/0.45) dt. F is 1 at 2.65 V and falls linearly to zero at 1 V, and K = 2^26 is the time acceleration of a bench at a PRESCALE of 4, applied while the rail is above 1 V. The exponent and the form of F are assumptions, and the 150 mV at 125 s is the specification's design value. Every offset after stress and every error rate depends on this law, so measure the shift on silicon before you rely on a figure. In the column bench, code 11 keeps the rail up for 1.749 us at tt, which the model counts as 117.4 s.
+- Wire loads. The schematic element carries estimated wire loads of 0.5 to 2 fF a net, 23 fF in all, where the drawn element extracts 180.7 fF. The column lines are estimated as one pi section each (about 250 um of metal2, 100 ohm and 54 fF, with the rail on metal3 at 2.4 ohm and 60 fF). The stress gate, power clamp and drivers have no layout and are simulated from their schematics with junction areas on every device.
+
+## Open items
+
+These items stand in signoff/pending and are not met or not built yet.
+
+| Item | State |
+|---|---|
+| column model (error_rate, zero_errors, model_agreement) | not built in this release, so every model figure and the error-rate plot are missing |
+| planted polarity-latch fault for the model's error rate | comes with the model |
+| energy | met on the schematic (177.6 fJ), over the limit on the drawn element (241.0 fJ), see above |
+| oxide_safety at fast | unmet after four attempts, 2.049 V at VDDH 2.97 V and 2.048 V at 3.63 V against 1.98 V |
+| energy at the fast_rc_high crossing | 297.4 fJ an element at ff, 1.95 V, 85 C with high passives, not mended |
+| oxide_safety at the fast_rc_high crossing | 2.049 and 2.048 V, the same peak as at the fast corner |
+
+At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records the four attempts. Two stretch rows gate nothing and are printed only. offset_sigma is missed at 19.8 mV, and zero_errors is not run yet. The schematic decision time has not been run on this design.
+
+## Plots
+
+`make datasheet-plots` installs matplotlib from PyPI into a venv under build/ and draws the plots into doc/ from a finished sign-off folder, by default build/signoff/hcipuf. You choose another folder with `DATASHEET_RUN=folder` and a subset with `DATASHEET_PLOTS=offsets` or `DATASHEET_PLOTS=error_rate`. The script checks every log against the run's spec/values.csv and stops with a message, drawing nothing, when a log is missing, garbled or from another run. The offset plot reads the element lines of spec/column/*/run.log. The error-rate plot reads error_rate_pct and error_rate_unreinforced_pct from each spec/model/*/command.log and the nine point lines of model_reinforced.log and model_unreinforced.log beside it.

@@ -107,3 +107,22 @@ layout-picture: layout
 	    view.zoom_fit(); \
 	    view.save_image(sys.argv[2], 520, 600)' \
 	    build/layout/hcisa_cell.gds doc/hcisa_cell_layout.png
+
+# Column model
+# Verilator builds the error-rate harness around the sequencer twice: 1600
+# elements for the error rate and 16 for the replay of transistor mismatch
+# instances. Its compiler output goes to a log beside the binary.
+MODEL_SOURCES := model/hcipuf_model_harness.sv model/hcipuf_column_model.sv rtl/hcipuf_sequencer.sv
+MODEL_SIZES := 16 1600
+.PHONY: model
+
+all: model
+
+model: $(addprefix build/model/hcipuf_model_,$(MODEL_SIZES))
+
+build/model/hcipuf_model_%: $(MODEL_SOURCES)
+	mkdir -p $(@D)
+	verilator --binary --timing -Wno-fatal -GN=$* --top-module hcipuf_model_harness \
+	    --Mdir $(@D)/obj_$* -o hcipuf_model_$* -j 2 $(MODEL_SOURCES) > $(@D)/verilator_$*.log 2>&1 \
+	    || { cat $(@D)/verilator_$*.log; exit 1; }
+	cp $(@D)/obj_$*/hcipuf_model_$* $@

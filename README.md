@@ -31,7 +31,7 @@ The circuit is hand-written SPICE on the kit's devices, the sequencer is synthes
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit 9bfcb00, unless the run says otherwise. The column configuration simulates the drawn element, extracted with its wiring capacitance, inside the schematic column (kit cells, stress gate, power clamp, estimated column wire loads and junction areas). The column model does not exist yet.
+Every figure below comes from the CI run of `signoff run` on a clean clone of commit 9bfcb00, unless the run says otherwise. The column configuration simulates the drawn element, extracted with its wiring capacitance, inside the schematic column (kit cells, stress gate, power clamp, estimated column wire loads and junction areas). The model rows come from one `signoff sim signoff/hcipuf.toml model --corner C` run at each corner, which CI has not repeated yet.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -48,7 +48,9 @@ Every figure below comes from the CI run of `signoff run` on a clean clone of co
 | oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.747 V (slow), 2.049 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.437 and 0.435 uA (slow), 0.390 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | extracted element |
-| error_rate, zero_errors, model_agreement | | not built | | model |
+| error_rate | at most 0.1% | 0% at tt, slow and fast | model, 1600 elements, 100 evaluations at nine points | model fitted on the extracted element |
+| zero_errors (stretch) | 0% | 0% at every corner | model, as above | model fitted on the extracted element |
+| model_agreement | at most 3 mV | 1.30 mV (tt), 0.68 mV (slow), 1.34 mV (fast) | model, 16 mismatch instances | model against the extracted element |
 | logic_bench, reset_test, slacks, route_violations | | not built | | logic |
 
 The per-corner oxide, start-up and well figures are those of the six `signoff sim signoff/hcipuf.toml oxide --corner C --at vddh=V` runs on the same design, which CI repeated (six values from 1.7457 to 2.0493 V). In the column run at tt (`signoff sim signoff/hcipuf.toml column --corner tt`) the smallest offset after stress is 148.8 mV, 6.8 times the pre-stress sigma, and the column draws 0.58 uA from VDD during stress.
@@ -56,6 +58,50 @@ The per-corner oxide, start-up and well figures are those of the six `signoff si
 The specification states the energy row on the schematic. signoff judges every row of the column configuration on the drawn element, so `make energy-schematic`, which runs the energy bench on the schematic element in CI, stands in for it, and the planted drain-reset fault is caught by that check. The extracted element draws 241.0 fJ, because its switched wiring is about three times the estimate (doc/notes/element-extracted-energy.md). An evaluation whose held response bit changes costs more (235 fJ on the schematic), because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one.
 
 oxide_safety is unmet at fast after four attempts and stands in `signoff/pending`. The output of each element that stays high is lifted above VDD as saen falls (out1 against set, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, against the 30 mV that the limit leaves above the 1.95 V supply (doc/notes/column-oxide-remaining.md).
+
+## Column model
+
+`model/hcipuf_column_model.sv` is a real-number SystemVerilog model of the column for Verilator, with N elements (16 for the replay of mismatch instances, 1600 for the error rate). An element's offset at supply V and temperature T is
+
+offset = systematic(V, T) + sum over devices of s_k(V, T) x dVth_k + s_side(V, T) x 150 mV x (age / 125 s)^0.45
+
+s_k and the systematic offset are fitted at the nine points (1.6, 1.8 and 1.95 V by -20, 25 and 85 C) and interpolated bilinearly between them. Each dVth_k is drawn from a fixed seed per device and element with the kit's Pelgrom coefficient over sqrt(W L mult), the same single threshold term that the kit's combined models draw. nf does not enter it, and the regular nfet_01v8 multiplies it by the kit's own size factor (2.35 for 1 um by 0.15 um), so its sigma is 20.4 mV at that size, not 8.7 mV. At each rising saen an element decides out = 1 if its offset plus a Gaussian noise draw is above zero, and its output is 0 while saen is low. capture copies out into the polarity latch. Each clock cycle with isolate, stress and rail_on high adds CLOCK_NS x 2^(30 - PRESCALE) to the age of the input device on the captured side. F(Vds) is taken as 1, its value at the design stress Vds of 2.65 V. The offset follows the element's sign convention: out is out1, and a positive offset leaves out1 high. A raised threshold on the in1 device does that, and its fitted sensitivity is +0.94 to +0.98 at every corner and point.
+
+The model reads its parameters from the file named by `+model_params=FILE` and stops with `$fatal` on a missing, short or garbled file. `+model_thresholds=FILE` replaces the draws by given shifts in mV, one element a line.
+
+| Entry | Values |
+|---|---|
+| hcipuf_column_model | format version, 1, on the first line |
+| vdd_points, temp_points | the three supplies (V) and temperatures (C), rising |
+| systematic_mv | nine offsets of the element without mismatch, supply-major |
+| noise_sigma_mv | input-referred noise sigma |
+| captured_side | the input (1 or 2) whose device is stressed when the latch holds 1 |
+| noise_seed | seed of the noise draws |
+| devices | number of device lines |
+| device | name, kit type, W and L (um), mult, in1, in2 or -, seed, nine sensitivities |
+| end | last line |
+
+`make all` builds the error-rate harness (`model/hcipuf_model_harness.sv`) twice under build/model. It runs the real sequencer at PRESCALE 4 around the model, reinforces with code 11 (192 cycles, 128.85 s modelled), then makes 100 evaluations at each of the nine points. The golden response is the majority of the 100 at 1.8 V and 25 C after stress. The error rate at a point is the largest share of the 1600 bits that differ from golden in any one of its evaluations, and the figure is the worst of the nine points, as Bhargava and Mai define the error rate (section 5). A tie of 50 against 50 goes to 0.
+
+The model bench (`benches/model.tcl`) fits the model at the corner from the element in the netlist that signoff gives it, which is the extracted layout, and finds every kit MOS device there by its model. It runs 27 decks, two at a time:
+
+1. At each of the nine points, the nominal element is balanced at its trip point by successive approximation (0.06 mV). One short firing per device, with that device's threshold raised by 1 mV, is read as out1 - out2 when the common mode falls through 0.9 VDD, and two input steps of 1 mV turn the reads into sensitivities.
+2. 16 mismatch instances (seeds 9101 to 9116) are searched to 0.06 mV at the corner's own supply and temperature, and their drawn delvto values are read back. The 16-element model replays them, and offset_error_mv is the largest difference.
+3. One firing with out high and one with out low, each followed by capture and a stress cycle, show which drain the select logic stresses (captured_side).
+4. The noise is an estimate from .noise at the metastable point, because ngspice has no periodic noise analysis and its devices are silent in transient. saen is held high with the inputs balanced, every finite noise term of the element's devices is summed (the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which shows as nan and is left out), and the input-referred density is integrated from 1 kHz to 1/(2 T), with T the time from saen to the read level. The input pair is in its linear region at that point, so the figure is several times what the integrating phase of a firing would give, which makes the unreinforced error rate pessimistic.
+
+| Figure (model fitted on the extracted element) | tt | slow | fast |
+|---|---|---|---|
+| error_rate_pct | 0 | 0 | 0 |
+| offset_error_mv | 1.301 | 0.679 | 1.344 |
+| error_rate_unreinforced_pct | 14.25 | 16.94 | 16.94 |
+| min_offset_over_sigma | 6.76 | 6.74 | 6.40 |
+| noise_sigma_mv (estimate) | 7.06 | 8.46 | 8.75 |
+| offset_sigma_mv (1600 drawn elements, 1.8 V, 25 C) | 19.17 | 19.00 | 19.45 |
+| systematic_mv (corner's own point) | 2.37 | 0.85 | 4.31 |
+| CPU time of the bench | 218 s | 258 s | 219 s |
+
+Each column is one run of `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C`, and the CPU time is the user time that `time` gave for it. error_rate_unreinforced_pct, min_offset_over_sigma and noise_sigma_mv are printed beside the judged figures and gate nothing.
 
 ## Element layout
 
@@ -73,7 +119,7 @@ The element is clean in Magic's full rules and in KLayout's deck and matches its
 
 ## Getting started
 
-You need the tools of this machine's image: ngspice 45 with XSPICE and the Icarus d_cosim shim, Icarus Verilog, Tcl 8.6 with tcllib, GNU make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with XSPICE and the Icarus d_cosim shim, Icarus Verilog, Verilator 5.046, Tcl 8.6 with tcllib, GNU make, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Reinforce and read the column at typical (tt, 1.8 V, 25 C, two fixed mismatch draws), printing the response, every element's captured polarity, stressed side, threshold shift and offsets before and after:
 
@@ -140,6 +186,7 @@ Hot-carrier stress is not in the kit's models, so the benches model it. The thre
 | crossings/ | the configuration of the crossing corners, run by `make -j4 crossings` outside CI |
 | column/ | stress gate, power clamp, drivers, element wrapper, column netlist and its wire loads |
 | rtl/ | hcipuf_sequencer |
+| model/ | the real-number column model and its error-rate harness |
 | benches/ | ngspice decks, the sequencer's d_cosim wrapper, the aging wrapper |
 | signoff/ | the sign-off configurations of the column and of the drawn element, the copies of the locked limits, the pending list |
 | tests/ | the project's own tests, planted faults (tests/faults), test inputs (tests/cases) |

@@ -103,6 +103,8 @@ The model bench (`benches/model.tcl`) fits the model at the corner from the elem
 
 Each column is one run of `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C`, and the CPU time is the user time that `time` gave for it. error_rate_unreinforced_pct, min_offset_over_sigma and noise_sigma_mv are printed beside the judged figures and gate nothing.
 
+The planted circuit fault aimed at the model (the polarity latch fed from the winning side) is a listed miss. The bench reads captured_side = 2 under it and the model stresses the winning device, but the golden response is formed after stress, so each element settles on the other bit with 66 mV or more to spare and error_rate_pct stays 0 at every corner (doc/notes/model-polarity-fault-miss.md).
+
 ## Element layout
 
 `make layout` draws hcisa_cell with Magic into build/layout, and `signoff run signoff/hcisa_cell.toml` judges it. The devices come from the kit's generators and are placed and wired by hand, with side 2 drawn as the mirror image of side 1. The thin NMOS and PMOS rows meet across a narrow gap where each inverter's gate pads overlap and its drains are joined on metal1, with the latch pair at the axis and the devices that out1 and out2 drive beside it. The thick isolation devices, the input pair between its tail and an lvt dummy, and the stress switches with the drain resets follow below the core, so d1 is a single vertical metal1 strap. The response and polarity latches repeat the row pattern above the core, and the select logic, level shifters and gate sense stand outside it. The thick devices sit in their own guard-ringed wells, every thick PMOS well is on VDDH, and the stress switch has two fingers around one shared drain.

@@ -1,0 +1,27 @@
+# Polarity latch fed from the winning side, missed by the error rate
+
+## Problem
+
+The planted circuit fault tests/faults/polarity_latch_winning_side.patch gates the polarity latch's write stacks by the response latch's set and clear, the inverted outputs, in the schematic and the drawn wiring alike (LVS matches, DRC is clean). Every element then stresses the input device that won its decision. The model bench sees the fault, but error_rate does not fail, so the [[fault]] entry is a miss.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| captured_side, clean design | 1 | 1 | 1 |
+| captured_side, with the fault | 2 | 2 | 2 |
+| error_rate_pct, with the fault | 0 | 0 | 0 |
+| smallest post-stress offset, clean design | 129.7 mV | 124.5 mV | 124.9 mV |
+| smallest post-stress offset, with the fault | 67.5 mV | 68.9 mV | 66.2 mV |
+| min_offset_over_sigma, clean design | 6.76 | 6.74 | 6.40 |
+| min_offset_over_sigma, with the fault | 3.51 | 3.63 | 3.40 |
+
+## Cause
+
+The golden response is the majority at 1.8 V and 25 C after stress. Stressing the winner moves each offset by about 146 mV (a sensitivity of 0.96 times 152 mV) across zero, so the element simply settles on the other bit with an offset of 146 mV less its fresh size. Only an element whose fresh offset is near 146 mV, 7.6 sigma of the 19.2 mV spread, would end near zero, and none of 1600 is. The largest fresh offsets (about 78 mV) leave 67 mV after stress, still more than seven times the noise estimate, so no evaluation at any of the nine points differs from the golden response.
+
+## Fix
+
+None. The model and the design stay as they are, because a fault that only shows when the model or the golden definition is bent would prove nothing. The unjudged min_offset_over_sigma halves under the fault, but no row judges it. The fault stays listed in signoff/pending as a miss.
+
+## Run
+
+The patch was applied to a detached `git worktree` of the branch, built with `make all`, checked with `signoff run signoff/hcisa_cell.toml --only drc,lvs` (both passed), and `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C` was run there at tt, slow and fast. The clean figures come from the same command on the unpatched branch.

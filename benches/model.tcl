@@ -24,7 +24,7 @@ set temp_points {-20 25 85}
 set samples 16
 set first_seed 9101
 set parallel 2
-set noise_seed 20261223
+set noise_seed 1601
 
 # Perturbations of the linear response, V
 # One millivolt keeps the early read within a few per cent of linear.

@@ -83,7 +83,9 @@ netlists and benches, and its column run at tt written out for one element.
      - none
      - No change of topology. The model draws delvto with the kit's
        coefficients and reads each instance's values back.
-     - model_agreement row, with the column model.
+     - model_agreement row (1.30 mV at tt, 0.68 mV at slow, 1.34 mV at fast),
+       and tests/model/test_model_tracking.tcl, which shifts one device's
+       threshold alone and tracks it within 3 mV.
    * - R8
      - The CI time left out the column's size and the model's offset
        searches, about 100 to 130 CPU minutes in all.

@@ -59,26 +59,27 @@ module hcipuf_column_model #(
 
     // Draw from a seeded generator
     // splitmix64 keeps each stream independent of the simulator's own
-    // random functions, so the draws repeat in any simulator.
+    // random functions, so the draws repeat in any simulator. The draws are
+    // pure functions of a state that the caller advances, because Verilator
+    // 5.046 dropped the write-back of an inout argument on an array element.
+    localparam longint unsigned GOLDEN = 64'h9E3779B97F4A7C15;
+
     function automatic longint unsigned mix(input longint unsigned value);
         longint unsigned z;
-        z = value + 64'h9E3779B97F4A7C15;
+        z = value + GOLDEN;
         z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
         z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
         return z ^ (z >> 31);
     endfunction
 
-    function automatic real uniform(inout longint unsigned state);
-        state = state + 64'h9E3779B97F4A7C15;
-        // Keep 53 bits and shift off zero, so that ln() stays finite
+    // Keep 53 bits and shift off zero, so that ln() stays finite
+    function automatic real uniform_at(input longint unsigned state);
         return (real'(mix(state) >> 11) + 0.5) / 9007199254740992.0;
     endfunction
 
-    function automatic real gaussian(inout longint unsigned state);
-        real radius, angle;
-        radius = $sqrt(-2.0 * $ln(uniform(state)));
-        angle  = TWO_PI * uniform(state);
-        return radius * $cos(angle);
+    // Take one normal draw from the next two states
+    function automatic real gaussian_at(input longint unsigned state);
+        return $sqrt(-2.0 * $ln(uniform_at(state + GOLDEN))) * $cos(TWO_PI * uniform_at(state + 2 * GOLDEN));
     endfunction
 
     // Mismatch sigma of one device
@@ -365,10 +366,8 @@ module hcipuf_column_model #(
                 if (replay) begin
                     dvth = replay_shift_mv[e][k];
                 end else begin
-                    longint unsigned state;
-                    state = mix(mix(64'(device_seed[k])) ^ 64'(e));
                     dvth = pelgrom_sigma_mv(device_type[k], device_w[k], device_l[k], device_mult[k]) *
-                           gaussian(state);
+                           gaussian_at(mix(mix(64'(device_seed[k])) ^ 64'(e)));
                 end
                 for (int p = 0; p < 9; p++) fresh_mv[e][p] += sensitivity[k][p] * dvth;
             end
@@ -392,7 +391,8 @@ module hcipuf_column_model #(
                          interpolate(side_sensitivity[0], vdd, temp) * aging_shift_mv(age_s[e][0]) +
                          interpolate(side_sensitivity[1], vdd, temp) * aging_shift_mv(age_s[e][1]);
                 decided_offset_mv[e] = offset;
-                out[e] = (offset + noise_sigma_mv * gaussian(noise_state[e]) > 0.0);
+                out[e] = (offset + noise_sigma_mv * gaussian_at(noise_state[e]) > 0.0);
+                noise_state[e] = noise_state[e] + 2 * GOLDEN;
             end
         end else begin
             out = '0;

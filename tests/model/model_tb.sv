@@ -68,8 +68,51 @@ module model_tb;
 
     always #5 clk = ~clk;
 
+    // Count decisions against a noise sigma of 1 mV
+    // Every element sits at +0.5 mV, so each firing gives 1 with a chance of
+    // 0.6915, and all four elements agree with a chance of 0.2377 if their
+    // draws are independent.
+    localparam int  FIRINGS = 4000;
+    localparam real ONE_CHANCE = 0.691462;
+    localparam real AGREE_CHANCE = 0.237655;
+
+    task automatic check_noise();
+        int ones [N];
+        int agree;
+        real share;
+        agree = 0;
+        for (int e = 0; e < N; e++) ones[e] = 0;
+        for (int i = 0; i < FIRINGS; i++) begin
+            fire();
+            for (int e = 0; e < N; e++) ones[e] += int'(out[e]);
+            if (out == '0 || out == '1) agree++;
+        end
+        for (int e = 0; e < N; e++) begin
+            share = real'(ones[e]) / FIRINGS;
+            $display("noise ones %0d = %0d", e, ones[e]);
+            if (share < ONE_CHANCE - 0.025 || share > ONE_CHANCE + 0.025) begin
+                $display("FAIL element %0d gave 1 in %.4f of %0d firings, expected %.4f",
+                         e, share, FIRINGS, ONE_CHANCE);
+                failures++;
+            end
+        end
+        share = real'(agree) / FIRINGS;
+        if (share < AGREE_CHANCE - 0.03 || share > AGREE_CHANCE + 0.03) begin
+            $display("FAIL all elements agreed in %.4f of the firings, expected %.4f", share, AGREE_CHANCE);
+            failures++;
+        end
+    endtask
+
     initial begin
         logic held [N];
+
+        // Check the noise draws alone
+        if ($test$plusargs("noise")) begin
+            check_noise();
+            if (failures == 0) $display("model_tb: PASS");
+            else $display("model_tb: FAIL, %0d checks", failures);
+            $finish;
+        end
 
         // Decide at each of the nine points
         for (int p = 0; p < 9; p++) begin

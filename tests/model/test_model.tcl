@@ -29,10 +29,10 @@ if {[catch {exec verilator --binary --timing -Wno-fatal --top-module model_tb \
     exit 1
 }
 
-proc run_bench {parameters} {
+proc run_bench {parameters args} {
     global image cases
     set status [catch {exec $image +model_params=[file join $cases $parameters] \
-        +model_thresholds=[file join $cases known_thresholds.txt] 2>@1} output]
+        +model_thresholds=[file join $cases known_thresholds.txt] {*}$args 2>@1} output]
     return [list $status $output]
 }
 
@@ -54,6 +54,20 @@ foreach {all factor} $factors {
 report "flipped side shows as a factor near -1" \
     [expr {![regexp -line {^model_tb: PASS$} $output] && [llength $factors] > 0 && $negative}] \
     "factors [lmap {all factor} $factors {set factor}]"
+
+# Seeded noise
+# Each element must give 1 as often as its offset over the noise sigma says,
+# independently of the others, and another seed must give other draws.
+puts "test_model: running the noise draws"
+lassign [run_bench noise.txt +noise] status output
+report "noise share and independence" \
+    [expr {$status == 0 && [regexp -line {^model_tb: PASS$} $output] && ![regexp {FAIL} $output]}] \
+    [lindex [regexp -line -inline {^FAIL.*$} $output] 0]
+set first [regexp -all -inline -line {^noise ones \d+ = \d+$} $output]
+lassign [run_bench noise_other_seed.txt +noise] status output
+set second [regexp -all -inline -line {^noise ones \d+ = \d+$} $output]
+report "another noise seed gives other draws" \
+    [expr {[llength $first] == 4 && [llength $second] == 4 && $first ne $second}] "counts $first and $second"
 
 if {$failures > 0} {
     puts "test_model: FAIL, $failures cases"

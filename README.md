@@ -94,12 +94,12 @@ The model bench (`benches/model.tcl`) fits the model at the corner from the elem
 |---|---|---|---|
 | error_rate_pct | 0 | 0 | 0 |
 | offset_error_mv | 1.301 | 0.679 | 1.344 |
-| error_rate_unreinforced_pct | 14.25 | 16.94 | 16.94 |
-| min_offset_over_sigma | 6.76 | 6.74 | 6.40 |
+| error_rate_unreinforced_pct | 13.94 | 16.38 | 16.13 |
+| min_offset_over_sigma | 6.70 | 6.81 | 6.12 |
 | noise_sigma_mv (estimate) | 7.06 | 8.46 | 8.75 |
 | offset_sigma_mv (1600 drawn elements, 1.8 V, 25 C) | 19.17 | 19.00 | 19.45 |
 | systematic_mv (corner's own point) | 2.37 | 0.85 | 4.31 |
-| CPU time of the bench | 218 s | 258 s | 219 s |
+| CPU time of the bench | 187 s | 205 s | 201 s |
 
 Each column is one run of `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C`, and the CPU time is the user time that `time` gave for it. error_rate_unreinforced_pct, min_offset_over_sigma and noise_sigma_mv are printed beside the judged figures and gate nothing.
 
@@ -189,7 +189,7 @@ Hot-carrier stress is not in the kit's models, so the benches model it. The thre
 | column/ | stress gate, power clamp, drivers, element wrapper, column netlist and its wire loads |
 | rtl/ | hcipuf_sequencer |
 | model/ | the real-number column model and its error-rate harness |
-| benches/ | ngspice decks, the sequencer's d_cosim wrapper, the aging wrapper |
+| benches/ | ngspice decks, the sequencer's d_cosim wrapper, the aging wrapper, the model bench |
 | signoff/ | the sign-off configurations of the column and of the drawn element, the copies of the locked limits, the pending list |
 | tests/ | the project's own tests, planted faults (tests/faults), test inputs (tests/cases) |
 | doc/ | the design review table, the crossings, the layout picture and the notes on design failures (doc/notes) |

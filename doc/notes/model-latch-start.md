@@ -14,4 +14,4 @@ The bench finds every pair of nets in the cell that pull each other down through
 
 ## Run
 
-After the fix, `signoff sim signoff/hcipuf.toml model --corner tt --out build/model-tt` gave a smallest post-stress offset of 129.7 mV at 1.95 V and 85 C, min_offset_over_sigma = 6.7644 and error_rate_unreinforced_pct = 14.25.
+After the fix, no device outside the input pair, the latch NMOS and the isolation devices reads more than 0.0045 at any of the nine points (a drain reset). With the noise draws mended as well (doc/notes/model-noise-draws.md), `signoff sim signoff/hcipuf.toml model --corner tt --out build/model-tt` gives a smallest post-stress offset of 128.5 mV, at 1.95 V and 85 C, min_offset_over_sigma = 6.7015 and error_rate_unreinforced_pct = 13.938, with 206 to 223 flipped bits at every point.

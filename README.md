@@ -135,7 +135,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone of 9bfcb00 with an empty HOME it took 2931 s of wall time on 8 cores, of which the column's spec check took 2285 s and its planted fault 387 s. Its last line was `SIGNOFF OPEN`, with every failing item on the pending list.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone of 9bfcb00 with an empty HOME it took 2931 s of wall time on 8 cores, of which the column's spec check took 2285 s and its planted fault 387 s. Its last line was `SIGNOFF OPEN`, with every failing item on the pending list. That run predates the model bench and its planted fault. By the `signoff sim` runs above, the bench adds about 10 CPU minutes over its three corners, and the fault, which reruns error_rate at every corner on a patched copy, about as much again.
 
 ## Column ports
 

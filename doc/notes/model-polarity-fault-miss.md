@@ -9,9 +9,9 @@ The planted circuit fault tests/faults/polarity_latch_winning_side.patch gates t
 | captured_side, clean design | 1 | 1 | 1 |
 | captured_side, with the fault | 2 | 2 | 2 |
 | error_rate_pct, with the fault | 0 | 0 | 0 |
-| smallest post-stress offset, clean design | 129.7 mV | 124.5 mV | 124.9 mV |
+| smallest post-stress offset, clean design | 128.5 mV | 129.3 mV | 119.0 mV |
 | smallest post-stress offset, with the fault | 67.5 mV | 68.9 mV | 66.2 mV |
-| min_offset_over_sigma, clean design | 6.76 | 6.74 | 6.40 |
+| min_offset_over_sigma, clean design | 6.70 | 6.81 | 6.12 |
 | min_offset_over_sigma, with the fault | 3.51 | 3.63 | 3.40 |
 
 ## Cause
@@ -24,4 +24,4 @@ None. The model and the design stay as they are, because a fault that only shows
 
 ## Run
 
-The patch was applied to a detached `git worktree` of the branch, built with `make all`, checked with `signoff run signoff/hcisa_cell.toml --only drc,lvs` (both passed), and `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C` was run there at tt, slow and fast. The clean figures come from the same command on the unpatched branch.
+The patch was applied to a detached `git worktree` of the branch at the commit that mends the noise draws, built with `make all`, checked with `signoff run signoff/hcisa_cell.toml --only drc,lvs` (both passed), and `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C` was run there at tt, slow and fast. The clean figures come from the same command on the unpatched branch.

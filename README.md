@@ -31,7 +31,7 @@ The circuit is hand-written SPICE on the kit's devices, the sequencer is synthes
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on a clean clone of commit 9bfcb00, unless the run says otherwise. The column configuration simulates the drawn element, extracted with its wiring capacitance, inside the schematic column (kit cells, stress gate, power clamp, estimated column wire loads and junction areas). The model rows come from one `signoff sim signoff/hcipuf.toml model --corner C` run at each corner, which CI has not repeated yet.
+Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 9dc552e, unless the run says otherwise. The column configuration simulates the drawn element, extracted with its wiring capacitance, inside the schematic column (kit cells, stress gate, power clamp, estimated column wire loads and junction areas). doc/datasheet.md gives every row with its minimum, typical and maximum over the corners.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -51,13 +51,13 @@ Every figure below comes from the CI run of `signoff run` on a clean clone of co
 | error_rate | at most 0.1% | 0% at tt, slow and fast | model, 1600 elements, 100 evaluations at nine points | model fitted on the extracted element |
 | zero_errors (stretch) | 0% | 0% at every corner | model, as above | model fitted on the extracted element |
 | model_agreement | at most 3 mV | 1.30 mV (tt), 0.68 mV (slow), 1.34 mV (fast) | model, 16 mismatch instances | model against the extracted element |
-| logic_bench | no failed check | 0 of 477 checks failed | logic (`signoff sim signoff/hcipuf.toml logic`) | sequencer RTL with the column model |
-| reset_test | no unknown output | 0 unknown bits in 447 samples of ten reset timings | logic | sequencer RTL in Icarus |
-| setup_slack_slow, hold_slack_slow | at least 0 ns | 1.151 ns, 0.2248 ns | flow (`signoff sim signoff/hcipuf.toml flow`) | routed sequencer, slow Liberty alone |
+| logic_bench | no failed check | 0 failed checks | logic | sequencer RTL with the column model |
+| reset_test | no unknown output | 0 unknown bits over ten reset timings | logic | sequencer RTL in Icarus |
+| setup_slack_slow, hold_slack_slow | at least 0 ns | 1.151 ns, 0.2248 ns | flow | routed sequencer, slow Liberty alone |
 | setup_slack_fast, hold_slack_fast | at least 0 ns | 7.0372 ns, 0.1651 ns | flow | routed sequencer, fast Liberty alone |
 | route_violations | none | 0 | flow | routed sequencer |
 
-The per-corner oxide, start-up and well figures are those of the six `signoff sim signoff/hcipuf.toml oxide --corner C --at vddh=V` runs on the same design, which CI repeated (six values from 1.7457 to 2.0493 V). In the column run at tt (`signoff sim signoff/hcipuf.toml column --corner tt`) the smallest offset after stress is 148.8 mV, 6.8 times the pre-stress sigma, and the column draws 0.58 uA from VDD during stress.
+In the column runs at tt the smallest offset after stress is 145.9 mV, 7.4 times the pre-stress sigma, and the column draws 0.57 to 0.60 uA from VDD during stress. In the model the smallest offset after stress is 6.1 to 6.8 pre-stress sigma over the three corners, and without reinforcement 13.9 to 16.4 % of the bits flip at the worst point. The planted fault for the model (the polarity latch fed from the winning side) is a listed miss, for the reason in doc/notes/model-polarity-fault-miss.md. The planted rail_on fault is caught by the logic bench (logic_bench went from 0 to 43 failed checks on the patched copy).
 
 The specification states the energy row on the schematic. signoff judges every row of the column configuration on the drawn element, so `make energy-schematic`, which runs the energy bench on the schematic element in CI, stands in for it, and the planted drain-reset fault is caught by that check. The extracted element draws 241.0 fJ, because its switched wiring is about three times the estimate (doc/notes/element-extracted-energy.md). An evaluation whose held response bit changes costs more (235 fJ on the schematic), because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one.
 
@@ -105,7 +105,7 @@ The model bench (`benches/model.tcl`) fits the model at the corner from the elem
 | systematic_mv (corner's own point) | 2.37 | 0.85 | 4.31 |
 | CPU time of the bench | 187 s | 205 s | 201 s |
 
-Each column is one run of `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C`, and the CPU time is the user time that `time` gave for it. error_rate_unreinforced_pct, min_offset_over_sigma and noise_sigma_mv are printed beside the judged figures and gate nothing.
+Each column is one run of `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C`, and the CPU time is the user time that `time` gave for it. The CI run of 9dc552e gave the same figures at every corner. error_rate_unreinforced_pct, min_offset_over_sigma and noise_sigma_mv are printed beside the judged figures and gate nothing.
 
 The planted circuit fault aimed at the model (the polarity latch fed from the winning side) is a listed miss. The bench reads captured_side = 2 under it and the model stresses the winning device, but the golden response is formed after stress, so each element settles on the other bit with 66 mV or more to spare and error_rate_pct stays 0 at every corner (doc/notes/model-polarity-fault-miss.md).
 
@@ -139,7 +139,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone of 9bfcb00 with an empty HOME it took 2931 s of wall time on 8 cores, of which the column's spec check took 2285 s and its planted fault 387 s. Its last line was `SIGNOFF OPEN`, with every failing item on the pending list. That run predates the model bench and its planted fault. By the `signoff sim` runs above, the bench adds about 10 CPU minutes over its three corners, and the fault, which reruns error_rate at every corner on a patched copy, about as much again.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone of 9dc552e with an empty HOME it took 2067 s of wall time on 8 cores: the unit tests and `make energy-schematic` first, then 1499 s for the column configuration's spec check and 292 s for its three planted faults, then the element's configuration. Its last lines were `SIGNOFF OPEN` for the column, with every failing item on the pending list, and `SIGNOFF PASS` for the element. That is above the 30 minutes that CI aims at, chiefly because the six oxide runs take about 18 CPU minutes each (doc/notes/column-bench-run-time.md).
 
 ## Column ports
 

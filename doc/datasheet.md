@@ -34,7 +34,7 @@ Ramp VDDH and VSTRESS from 0 V to full over at least 2 us. The column carries 3.
 
 While VDD is below about 1.1 V, the power clamp holds every element isolated, keeps the stress header off with the rail discharged, and holds the sequencer in reset through power_good.
 
-During a reinforcement the tester supply must both source and sink current on VSTRESS. The oxide bench, which feeds VSTRESS through 10 nH and 1 ohm of force line, reads the peaks below (CI run, worse of the two VDDH ends).
+During a reinforcement the tester supply must both source and sink current on VSTRESS. The oxide bench, which feeds VSTRESS through 10 nH and 1 ohm of force line, reads the peaks below (CI run, worse of the two VDDH ends at each corner).
 
 | Corner | Drawn at a rail edge | Returned as the rail falls | Highest VSTRESS pin |
 |---|---|---|---|
@@ -103,14 +103,10 @@ Every figure below comes from one of these runs.
 
 | Run | Command | Design | Last line |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone of 8b3fdd1, which runs `signoff run signoff/hcipuf.toml`, `signoff run signoff/hcisa_cell.toml` and `make energy-schematic` | 8b3fdd1, with the circuits, layout and sequencer of this release and the column bench on a 2 mV staircase | SIGNOFF OPEN (hcipuf), SIGNOFF PASS (hcisa_cell) |
-| column-tt | `signoff sim signoff/hcipuf.toml column --corner tt` | ee03671, the column bench on a 4 mV staircase | not a sign-off |
-| logic | `signoff sim signoff/hcipuf.toml logic` | ce6aa94 | not a sign-off |
-| flow | `signoff sim signoff/hcipuf.toml flow` | ce6aa94 | not a sign-off |
-| crossings | `make -j4 crossings` | f857e7b, same circuits as CI | not a sign-off |
-| model | the model bench in `signoff run signoff/hcipuf.toml` | not run yet | |
+| CI | `.ci/run` on a clean clone of 9dc552e, which runs `make energy-schematic`, `signoff run signoff/hcipuf.toml` and `signoff run signoff/hcisa_cell.toml` | 9dc552e, the circuits, layout, sequencer and model of this release | SIGNOFF OPEN (hcipuf), SIGNOFF PASS (hcisa_cell) |
+| crossings | `make -j4 crossings` | f857e7b, the same circuits, with the column bench on its earlier 2 mV staircase | not a sign-off |
 
-In the source column, "extracted" means the drawn element, extracted by Magic with its wiring capacitance, inside the schematic column (kit standard cells at transistor level, stress gate, power clamp, estimated column wire loads and junction areas). "Schematic" is the element with its estimated wire loads, and "model" is the real-number column model in Verilator.
+In the source column, "extracted" means the drawn element, extracted by Magic with its wiring capacitance, inside the schematic column (kit standard cells at transistor level, stress gate, power clamp, estimated column wire loads and junction areas). signoff's own tables label these rows "schematic", because the column around the element is not drawn. "Schematic" here is the element with its estimated wire loads, and "model" is the real-number column model in Verilator, fitted at each corner on the extracted element.
 
 Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C, fast is ff at 1.95 V and 85 C):
 
@@ -122,17 +118,17 @@ Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C
 | oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.902 and 1.902 V | 2.049 V (fast), unmet | extracted | CI |
 | start_up | at most 1 uA an element | 0.388 uA (fast) | 0.417 and 0.416 uA | 0.437 uA (slow) | extracted | CI |
 | well_forward | at most 1 uA an element | -0.00056 uA (fast) | -0.00029 and -0.00034 uA | -0.00013 uA (slow) | extracted | CI |
-| error_rate | at most 0.1 % | not run yet | not run yet | not run yet | model | model |
-| zero_errors (stretch) | 0 % | not run yet | not run yet | not run yet | model | model |
-| model_agreement | at most 3 mV | not run yet | not run yet | not run yet | model | model |
+| error_rate | at most 0.1 % | 0 % | 0 % | 0 % | model | CI |
+| zero_errors (stretch) | 0 % | 0 % | 0 % | 0 %, met | model | CI |
+| model_agreement | at most 3 mV | 0.68 mV (slow) | 1.30 mV | 1.34 mV (fast) | model against extracted | CI |
 
-The column rows ran two mismatch samples at each corner. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward is the project's own row for the power sequence. It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH. The column-tt run gives the same function and stress figures at tt to within 0.01 mV (16 and 16, 2.695 to 2.712 V, 9.5 and 9.9 mV).
+The column rows ran two mismatch samples at each corner. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward is the project's own row for the power sequence. It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH.
 
 Rows judged at one corner:
 
 | Row | Limit | Corner | Figure | Source | Run |
 |---|---|---|---|---|---|
-| function_tt | 16 of 16 | tt | 16 and 16 | extracted | CI, column-tt |
+| function_tt | 16 of 16 | tt | 16 and 16 | extracted | CI |
 | polarity_capture | at least 63 of 64 | tt | 64 of 64 | extracted | CI |
 | offset_sigma (stretch) | at least 20 mV | tt | 19.8 mV, missed | extracted | CI |
 | systematic_offset | at most 0.2 sigma | tt | 0.122 sigma (2.36 mV against a schematic sigma of 19.3 mV) | extracted, no mismatch | CI |
@@ -145,54 +141,65 @@ Rows of the sequencer, which no transistor corner bears on:
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| logic_bench | no failed check | 0 of 477 checks failed | sequencer RTL around the column model in Verilator | logic |
-| reset_test | no unknown output | 0 unknown bits in 447 samples of ten reset timings | sequencer RTL in Icarus | logic |
-| setup_slack_slow | at least 0 ns | 1.151 ns | routed sequencer, ss_100C_1v60 Liberty alone, 5% derate | flow |
-| hold_slack_slow | at least 0 ns | 0.2248 ns | the same | flow |
-| setup_slack_fast | at least 0 ns | 7.0372 ns | routed sequencer, ff_n40C_1v95 Liberty alone, 5% derate | flow |
-| hold_slack_fast | at least 0 ns | 0.1651 ns | the same | flow |
-| route_violations | none | 0 | routed sequencer | flow |
+| logic_bench | no failed check | 0 failed checks | sequencer RTL around the 16-element column model in Verilator | CI |
+| reset_test | no unknown output | 0 unknown bits over ten reset timings | sequencer RTL in Icarus | CI |
+| setup_slack_slow | at least 0 ns | 1.151 ns | routed sequencer, ss_100C_1v60 Liberty alone, 5% derate | CI |
+| hold_slack_slow | at least 0 ns | 0.2248 ns | the same | CI |
+| setup_slack_fast | at least 0 ns | 7.0372 ns | routed sequencer, ff_n40C_1v95 Liberty alone, 5% derate | CI |
+| hold_slack_fast | at least 0 ns | 0.1651 ns | the same | CI |
+| route_violations | none | 0 | routed sequencer | CI |
 
 ## Offsets before and after reinforcement
 
-Before reinforcement the offsets of 64 mismatch instances at tt spread with a sigma of 19.8 mV (element_mc, CI) around the element's systematic offset of 2.36 mV. The column bench reads each element's offset before stress from the first flip on a differential input staircase, then reinforces with code 11 and adds the modelled threshold shift. A reading before stress is therefore good to half a staircase step, 1 mV in the CI run and 2 mV in the column-tt run.
+Before reinforcement the offsets of 64 mismatch instances at tt spread with a sigma of 19.8 mV (element_mc, CI) around the element's systematic offset of 2.36 mV. The column bench reads each element's offset before stress from the first flip on a differential input staircase in 4 mV steps, so a reading is good to 2 mV. It then reinforces with code 11 and adds the modelled threshold shift.
 
-| Corner | Run | Offset before | Threshold shift | Smallest offset after |
+| Corner | Offset before | Threshold shift | Smallest offset after | VDD current of the column in stress |
 |---|---|---|---|---|
-| tt | CI | -47 to 43 mV | 147.4 to 149.1 mV | 148.8 mV |
-| slow | CI | -45 to 45 mV | 155.0 to 155.7 mV | 156.1 mV |
-| fast | CI | -47 to 41 mV | 134.9 to 137.0 mV | 136.6 mV |
-| tt | column-tt | -46 to 42 mV | 147.4 to 149.0 mV | 145.9 mV |
+| tt | -46 to 42 mV | 147.4 to 149.0 mV | 145.9 mV | 0.573 and 0.602 uA |
+| slow | -46 to 46 mV | 155.0 to 155.7 mV | 157.2 mV | 0.505 and 0.517 uA |
+| fast | -46 to 38 mV | 134.9 to 137.0 mV | 137.5 mV | 2.83 and 2.79 uA |
 
-Each line covers two samples of 16 elements. At tt the smallest offset after stress is 7.5 (CI) and 7.4 (column-tt) times the pre-stress sigma. The shift is smaller at fast, because the selected Vds is lower there (2.56 to 2.58 V against about 2.70 V at tt), and the modelled age grows as F(Vds)^(1/0.45). Element xe9 of sample 2 has an offset within 2 mV of zero. It captured p1 = 1 at tt and fast in the CI run and p1 = 0 at slow and in the column-tt run, and it was reinforced in the captured direction every time. The response of such an element is set by the reinforcement, not by the mismatch draw.
+Each line covers the two CI samples of 16 elements. At tt the smallest offset after stress is 7.4 times the pre-stress sigma. The shift is smaller at fast, because the selected Vds is lower there (2.56 to 2.58 V against about 2.70 V at tt), and the modelled age grows as F(Vds)^(1/0.45).
 
 ![Offsets before and after reinforcement](datasheet_offsets.png)
 
-The plot shows the 96 elements of the CI run's six column runs. It was drawn by `make datasheet-plots DATASHEET_RUN=CLONE/build/signoff/hcipuf DATASHEET_PLOTS=offsets`, with CLONE the CI run's clone.
+The plot shows the 96 elements of the CI run's six column runs. It was drawn by `make datasheet-plots DATASHEET_RUN=CLONE/build/signoff/hcipuf`, with CLONE the CI run's clone.
 
 ## Error rate
 
-The model bench fits the real-number column model at each corner and runs 1600 elements in Verilator. It forms the golden response by the majority of 100 evaluations at 1.8 V and 25 C after the modelled stress. The error rate at a point is the largest share of bits that differ from the golden response in any of that point's 100 evaluations, and the error_rate row takes the worst of the nine points. The same run without reinforcement shows what the reinforcement gains.
+The model bench fits the real-number column model at each corner on the extracted element: the systematic offset and the sensitivity of the offset to the threshold of each of the element's 100 devices at the nine points, the captured side from a transistor firing, and the comparator noise. It then runs 1600 elements in Verilator behind the sequencer. It forms the golden response by the majority of 100 evaluations at 1.8 V and 25 C after a modelled stress of 128.8 s (code 11). The error rate at a point is the largest share of bits that differ from the golden response in any of that point's 100 evaluations, and the error_rate row takes the worst of the nine points. The same run without reinforcement shows what the reinforcement gains.
+
+Worst flipped bits of 1600 in any one evaluation (CI):
 
 | Point | tt | tt, not reinforced | slow | slow, not reinforced | fast | fast, not reinforced |
 |---|---|---|---|---|---|---|
-| 1.6 V, -20 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 1.6 V, 25 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 1.6 V, 85 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 1.8 V, -20 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 1.8 V, 25 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 1.8 V, 85 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 1.95 V, -20 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 1.95 V, 25 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
-| 1.95 V, 85 C | not run yet | not run yet | not run yet | not run yet | not run yet | not run yet |
+| 1.6 V, -20 C | 0 | 219 | 0 | 257 | 0 | 256 |
+| 1.6 V, 25 C | 0 | 217 | 0 | 262 | 0 | 258 |
+| 1.6 V, 85 C | 0 | 214 | 0 | 250 | 0 | 258 |
+| 1.8 V, -20 C | 0 | 215 | 0 | 251 | 0 | 253 |
+| 1.8 V, 25 C | 0 | 206 | 0 | 244 | 0 | 240 |
+| 1.8 V, 85 C | 0 | 223 | 0 | 256 | 0 | 256 |
+| 1.95 V, -20 C | 0 | 216 | 0 | 251 | 0 | 247 |
+| 1.95 V, 25 C | 0 | 208 | 0 | 250 | 0 | 247 |
+| 1.95 V, 85 C | 0 | 213 | 0 | 250 | 0 | 248 |
 
-The column model is not part of this release, so none of these figures exists yet, and the error-rate plot (datasheet_error_rate.png) has not been drawn. `make datasheet-plots` draws it from the model runs of a sign-off folder once they exist.
+| Corner | error_rate | not reinforced (worst point) | smallest offset after stress | over the pre-stress sigma | noise sigma (estimate) | model_agreement |
+|---|---|---|---|---|---|---|
+| tt | 0 % | 13.94 % | 128.5 mV | 6.70 | 7.06 mV | 1.30 mV |
+| slow | 0 % | 16.38 % | 129.3 mV | 6.81 | 8.46 mV | 0.68 mV |
+| fast | 0 % | 16.13 % | 119.0 mV | 6.12 | 8.75 mV | 1.34 mV |
+
+Without reinforcement the errors are set mostly by the comparator noise, which the model takes from a pessimistic estimate (see Estimates), so they appear at 1.8 V and 25 C as much as at the other points. After reinforcement the smallest offset is about 14 noise sigma at every point.
+
+![Error rate at the nine points](datasheet_error_rate.png)
+
+The plot was drawn from the CI run's model folders by the same `make datasheet-plots` command.
 
 ## Decision time and energy
 
 | Figure | Schematic | Extracted | Run |
 |---|---|---|---|
-| decision time, slow, 5 mV input, 10 fF load | not run yet | 2.898 ns (rising 2.639 ns, falling 2.898 ns) | CI (hcipuf) |
+| decision time, slow, 5 mV input, 10 fF load | not run | 2.898 ns (rising 2.639 ns, falling 2.898 ns) | CI (hcipuf) |
 | energy per evaluation, worse output level, tt | 177.6 fJ | 241.0 fJ | CI |
 | output high, output low | 177.6 fJ, 177.6 fJ | 240.3 fJ, 241.0 fJ | CI |
 | evaluation that changes the held bit | 235.4 fJ | 307.7 fJ | CI |
@@ -207,7 +214,7 @@ The energy row stands open. The specification states it on the schematic, where 
 | Condition | Schematic | Extracted | Run |
 |---|---|---|---|
 | idle, saen low, VDD per element | 31.8 nW (17.7 nA) | 32.9 nW (18.3 nA) | CI, energy bench, tt |
-| in stress, VDD for the whole column | not run | 0.580 and 0.591 uA (tt), 0.464 and 0.469 uA (slow), 2.83 and 2.79 uA (fast) | CI, column bench |
+| in stress, VDD for the whole column | not run | see the offsets table | CI, column bench |
 
 The idle figure is the bench's leakage_nw, the mean VDD current from 150 to 158 ns of its transient, after five evaluations and with saen low, per element with its share of the column drivers. It was run at tt only. The bench does not report the idle current from VDDH.
 
@@ -229,24 +236,27 @@ The devices come from the kit's generators and are placed and wired by hand, wit
 
 These parts of the characterisation are estimates, not simulated physics.
 
-- Comparator noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes an input-referred noise sigma estimated from a .noise analysis at the metastable point. No figure exists yet, because the model bench has not run.
-- Aging. Hot-carrier stress is not in the kit's models. The benches shift the threshold of each input device by dVth = 150 mV x (a / 125 s)^0.45, with the stress age a the integral of K x F(Vds)^(1/0.45) dt. F is 1 at 2.65 V and falls linearly to zero at 1 V, and K = 2^26 is the time acceleration of a bench at a PRESCALE of 4, applied while the rail is above 1 V. The exponent and the form of F are assumptions, and the 150 mV at 125 s is the specification's design value. Every offset after stress and every error rate depends on this law, so measure the shift on silicon before you rely on a figure. In the column bench, code 11 keeps the rail up for 1.749 us at tt, which the model counts as 117.4 s.
+- Comparator noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes an input-referred noise sigma from a .noise analysis at the DC metastable point (7.06 mV at tt, 8.46 mV at slow, 8.75 mV at fast). At that point the input pair is in its linear region, so the figure is pessimistic, and the terms of the fully-on thick NMOS, which the kit gives negative thermal noise, are left out.
+- Aging. Hot-carrier stress is not in the kit's models. The benches shift the threshold of each input device by dVth = 150 mV x (a / 125 s)^0.45, with the stress age a the integral of K x F(Vds)^(1/0.45) dt. F is 1 at 2.65 V and falls linearly to zero at 1 V, and K = 2^26 is the time acceleration of a bench at a PRESCALE of 4, applied while the rail is above 1 V. The model applies the same law with F = 1. The exponent and the form of F are assumptions, and the 150 mV at 125 s is the specification's design value. Every offset after stress and every error rate depends on this law, so measure the shift on silicon before you rely on a figure.
 - Wire loads. The schematic element carries estimated wire loads of 0.5 to 2 fF a net, 23 fF in all, where the drawn element extracts 180.7 fF. The column lines are estimated as one pi section each (about 250 um of metal2, 100 ohm and 54 fF, with the rail on metal3 at 2.4 ohm and 60 fF). The stress gate, power clamp and drivers have no layout and are simulated from their schematics with junction areas on every device.
 
 ## Open items
 
-These items stand in signoff/pending and are not met or not built yet.
+These items stand in signoff/pending.
 
 | Item | State |
 |---|---|
-| column model (error_rate, zero_errors, model_agreement) | not built in this release, so every model figure and the error-rate plot are missing |
-| planted polarity-latch fault for the model's error rate | comes with the model |
-| energy | met on the schematic (177.6 fJ), over the limit on the drawn element (241.0 fJ), see above |
 | oxide_safety at fast | unmet after four attempts, 2.049 V at VDDH 2.97 V and 2.048 V at 3.63 V against 1.98 V |
+| energy | met on the schematic (177.6 fJ), over the limit on the drawn element (241.0 fJ), see above |
+| planted polarity-latch fault | not caught by error_rate, see below |
 | energy at the fast_rc_high crossing | 297.4 fJ an element at ff, 1.95 V, 85 C with high passives, not mended |
 | oxide_safety at the fast_rc_high crossing | 2.049 and 2.048 V, the same peak as at the fast corner |
 
-At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records the four attempts. Two stretch rows gate nothing and are printed only. offset_sigma is missed at 19.8 mV, and zero_errors is not run yet. The schematic decision time has not been run on this design.
+At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records the four attempts.
+
+The planted fault that feeds the polarity latch from the winning side makes the model stress the device that won, and the model bench reads this as captured side 2. The offsets still end about 66 mV or more from zero in the other direction, and the golden response is formed after the stress, so the error rate stays at 0 % (design note "Polarity latch fed from the winning side, missed by the error rate").
+
+Two stretch rows gate nothing and are printed only. offset_sigma is missed at 19.8 mV and zero_errors is met.
 
 ## Plots
 

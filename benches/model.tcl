@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root benches model_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] deck_runner.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -185,52 +186,6 @@ proc noise_deck {name} {
     write_deck $name $text
 }
 
-# Run the decks, two at a time
-proc start_next {} {
-    global queue running channels parallel folder
-    while {$running < $parallel && [llength $queue] > 0} {
-        set name [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set deck [file join $folder $name.sp]
-        set log [file join $folder $name.log]
-        set channel [open "|ngspice -b [list $deck] 2>@1" r]
-        fconfigure $channel -blocking 0
-        set channels($channel) [list $name [open $log w] ""]
-        fileevent $channel readable [list collect $channel]
-        incr running
-    }
-}
-
-proc collect {channel} {
-    global channels running outputs failures done total
-    lassign $channels($channel) name log text
-    set chunk [read $channel]
-    puts -nonewline $log $chunk
-    append text $chunk
-    set channels($channel) [list $name $log $text]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel} message]
-    close $log
-    unset channels($channel)
-    incr running -1
-    incr done
-    if {$failed} {
-        lappend failures "$name: ngspice exited with an error"
-    } elseif {[regexp -line {^\s*(Error|error)\y.*$} $text line]} {
-        lappend failures "$name: $line"
-    } else {
-        set outputs($name) $text
-        puts stderr "model: $name done ($done of $total)"
-    }
-    start_next
-    if {$running == 0} {
-        set ::finished 1
-    }
-}
-
 # Write every deck
 set queue {}
 foreach vdd $vdd_points {
@@ -249,14 +204,10 @@ capture_deck capture
 noise_deck noise
 lappend queue capture noise
 
-# Run them
-set total [llength $queue]
-set running 0
-set done 0
-set failures {}
-puts stderr "model: $total decks in $folder"
-start_next
-vwait finished
+# Run them, two at a time
+puts stderr "model: [llength $queue] decks in $folder"
+lassign [deck_runner::run $folder $queue $parallel model] runs failures
+array set outputs $runs
 if {[llength $failures] > 0} {
     foreach failure $failures {
         puts stderr "model: $failure"

@@ -1,6 +1,7 @@
 # Element systematic offset against the mismatch sigma
 
 set root [pwd]
+source [file join [file dirname [file normalize [info script]]] deck_runner.tcl]
 set folder $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
@@ -71,54 +72,6 @@ proc write_deck {name seed cells} {
     return $deck
 }
 
-# Run the decks, two at a time
-proc start_next {} {
-    global queue running channels parallel folder
-    while {$running < $parallel && [llength $queue] > 0} {
-        set name [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set deck [file join $folder $name.sp]
-        set log [file join $folder $name.log]
-        set channel [open "|ngspice -b [list $deck] 2>@1" r]
-        fconfigure $channel -blocking 0
-        set channels($channel) [list $name [open $log w] ""]
-        fileevent $channel readable [list collect $channel]
-        incr running
-    }
-}
-
-proc collect {channel} {
-    global channels running results failures done total
-    lassign $channels($channel) name log text
-    set chunk [read $channel]
-    puts -nonewline $log $chunk
-    append text $chunk
-    set channels($channel) [list $name $log $text]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set failed [catch {close $channel} message]
-    close $log
-    unset channels($channel)
-    incr running -1
-    incr done
-    if {$failed} {
-        lappend failures "$name: ngspice exited with an error"
-    } elseif {[regexp -line {^\s*(Error|error:)} $text]} {
-        lappend failures "$name: ngspice reported an error"
-    } elseif {![regexp -line {^trip_mv = (\S+)} $text -> trip] || ![string is double -strict $trip]} {
-        lappend failures "$name: no trip point printed"
-    } else {
-        set results($name) $trip
-        puts stderr [format "systematic: %s done (%d of %d), trip %.3f mV" $name $done $total $trip]
-    }
-    start_next
-    if {$running == 0} {
-        set ::finished 1
-    }
-}
-
 # Write the nominal deck and the mismatch decks
 set queue [list nominal]
 write_deck nominal "" $netlist
@@ -127,13 +80,18 @@ for {set sample 0} {$sample < $samples} {incr sample} {
     write_deck $name [expr {$first_seed + $sample}] $schematic
     lappend queue $name
 }
-set total [llength $queue]
-set running 0
-set done 0
-set failures {}
-puts stderr "systematic: $total searches in $folder"
-start_next
-vwait finished
+
+# Run the searches, two at a time
+puts stderr "systematic: [llength $queue] searches in $folder"
+lassign [deck_runner::run $folder $queue $parallel systematic] runs failures
+foreach {name text} $runs {
+    if {![regexp -line {^trip_mv = (\S+)} $text -> trip] || ![string is double -strict $trip]} {
+        lappend failures "$name: no trip point printed"
+    } else {
+        set results($name) $trip
+        puts stderr [format "systematic: %s trip %.3f mV" $name $trip]
+    }
+}
 
 # Report
 if {[llength $failures] > 0} {

@@ -117,7 +117,7 @@ foreach {name extracted schematic sigma} {
     set spread [deviation $trips]
     lassign [run_bench $folder] code output
     set printed {}
-    foreach {all trip} [regexp -all -inline -line {^systematic: mismatch\d+ done .*, trip (\S+) mV$} $output] {
+    foreach {all trip} [regexp -all -inline -line {^systematic: mismatch\d+ trip (\S+) mV$} $output] {
         lappend printed $trip
     }
     expect "exit code" [expr {$code == 0}] "is $code"

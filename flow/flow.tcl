@@ -53,7 +53,13 @@ proc antenna_count {path} {
 }
 
 # Run one make stage of the flow, its output into the run log
+# The flow's own make must not inherit a calling make's flags. Under
+# `make -j2 test` it otherwise joins a jobserver that it cannot reach and stops
+# after the first floorplan step without a message.
 proc flow_stage {stage config work log} {
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+        unset -nocomplain ::env($name)
+    }
     puts "flow: $stage"
     flush stdout
     set started [clock seconds]

@@ -15,10 +15,7 @@ column: all
 	done
 
 # Run the project's own tests, then sign-off on every configuration
-# The schematic energy check is one ngspice run of a few lines of output,
-# so it runs beside the sign-off.
-test: all unit
-	$(MAKE) --no-print-directory -j2 energy-schematic signoff
+test: all unit energy-schematic signoff
 
 # Judge the energy row on the schematic element
 # The column configuration simulates the drawn element, and signoff judges

@@ -139,7 +139,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone of 9dc552e with an empty HOME it took 2067 s of wall time on 8 cores: the unit tests and `make energy-schematic` first, then 1499 s for the column configuration's spec check and 292 s for its three planted faults, then the element's configuration. `make test` now runs the schematic energy check beside the sign-off instead of before it. Its last lines were `SIGNOFF OPEN` for the column, with every failing item on the pending list, and `SIGNOFF PASS` for the element. That is above the 30 minutes that CI aims at, chiefly because the six oxide runs take about 18 CPU minutes each (doc/notes/column-bench-run-time.md).
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone of 9dc552e with an empty HOME it took 2067 s of wall time on 8 cores: the unit tests and `make energy-schematic` first, then 1499 s for the column configuration's spec check and 292 s for its three planted faults, then the element's configuration. Its last lines were `SIGNOFF OPEN` for the column, with every failing item on the pending list, and `SIGNOFF PASS` for the element. That is above the 30 minutes that CI aims at, chiefly because the six oxide runs take about 18 CPU minutes each (doc/notes/column-bench-run-time.md).
 
 ## Column ports
 

@@ -11,3 +11,5 @@ With `make test` running the schematic energy check and the sign-off side by sid
 ## Fix
 
 The flow bench clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before each stage, so the flow's make starts as if called from a shell.
+
+Running the energy check beside the sign-off did not shorten CI, because the sign-off is bound by CPU (2139 s on 8cefbff against 2067 s on 9dc552e), so `make test` runs its targets one after another again. The flow bench keeps clearing the flags, so a caller's make never reaches the flow.

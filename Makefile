@@ -41,7 +41,13 @@ CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high
 CROSSING_BENCHES := decision energy element_mc column oxide
 CROSSING_JOBS := 2
 
-crossings: $(addprefix crossing-,$(CROSSINGS))
+# The stress crossings run the element bench alone at 25 C, the stress
+# temperature, at both ends of VDDH.
+STRESS_CROSSINGS := stress_fast stress_fast_vddh_low stress_slow stress_slow_vddh_high
+
+crossings: $(addprefix crossing-,$(CROSSINGS) $(STRESS_CROSSINGS))
+
+$(addprefix crossing-,$(STRESS_CROSSINGS)): CROSSING_BENCHES := element_mc
 
 crossing-%: all
 	@mkdir -p build/crossings
@@ -49,7 +55,7 @@ crossing-%: all
 	@signoff sim crossings/hcipuf_crossings.toml $(CROSSING_BENCHES) --corner $* \
 	    --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	echo "exit $$?" >> build/crossings/$*.log; \
-	grep -E '^(row |decision |energy |column |oxide |exit )' build/crossings/$*.log | sed 's/^/$*: /'
+	grep -E '^(row |decision |energy |element_mc |column |oxide |exit )' build/crossings/$*.log | sed 's/^/$*: /'
 
 clean:
 	rm -rf build

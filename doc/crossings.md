@@ -8,6 +8,12 @@ The corners of the sign-off run the transistors, supply and temperature together
 | fast_hot_low | ff | 1.6 V | 85 C | 2.97 V | typical |
 | slow_rc_low | ss | 1.6 V | -20 C | 2.97 V | low |
 | fast_rc_high | ff | 1.95 V | 85 C | 3.63 V | high |
+| stress_fast | ff | 1.95 V | 25 C | 3.63 V | low |
+| stress_fast_vddh_low | ff | 1.95 V | 25 C | 2.97 V | low |
+| stress_slow | ss | 1.6 V | 25 C | 2.97 V | high |
+| stress_slow_vddh_high | ss | 1.6 V | 25 C | 3.63 V | high |
+
+The four stress crossings hold the fast and slow corners' transistors, supply and passives at 25 C, the temperature at which the specification applies the stress, because the stress rows of the sign-off run at each corner's own temperature. Only element_mc, the shortest bench that stresses an element, runs there.
 
 You run them with `make crossings`, which calls `signoff sim crossings/hcipuf_crossings.toml BENCH --corner CROSSING --samples 0` for each bench and leaves the logs in build/crossings. The runs are without mismatch, so each bench is one simulation.
 
@@ -32,6 +38,19 @@ Each figure comes from `make -j4 crossings`, run with every bench (decision, ene
 The element holds no kit resistor or capacitor and its extraction is capacitance only, so slow_cold and slow_rc_low give it the same figures. The column differs between them only in its MIM capacitors and the damping resistor of VSTRESS.
 
 The element of element_mc has no mismatch here. The drawn element's own systematic offset (0.8 mV at slow_cold, 2.2 mV at fast_hot_low and 4.3 mV at fast_rc_high) is enough for its capture_match to be 1 at every crossing. Polarity capture is judged on 64 mismatch instances at tt.
+
+### Stress at 25 C
+
+Each figure comes from `make -j2 crossing-stress_fast crossing-stress_fast_vddh_low crossing-stress_slow crossing-stress_slow_vddh_high` on the drawn and extracted element without mismatch (22 s of wall time, 40 s of CPU). The selected Vds must lie within 2.4 to 2.9 V and the unselected within 0.2 V, as in the stress rows.
+
+| Crossing | selected Vds | unselected Vds | threshold shift | offset before and after stress |
+|---|---|---|---|---|
+| stress_fast | 2.530 V | 17.0 mV | 139.0 mV | 3.9 and 142.3 mV |
+| stress_fast_vddh_low | 2.551 V | 16.3 mV | 141.0 mV | 4.3 and 144.5 mV |
+| stress_slow | 2.740 V | 8.4 mV | 158.2 mV | 1.1 and 150.1 mV |
+| stress_slow_vddh_high | 2.735 V | 8.7 mV | 157.7 mV | 1.1 and 150.8 mV |
+
+Both stress rows hold at 25 C at both ends of VDDH. The fast transistors leave the selected device 130 mV above the bottom of the window, and capture_match is 1 at all four.
 
 ## Misses
 

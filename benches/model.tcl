@@ -54,8 +54,11 @@ puts stderr "model: [llength $devices] devices, input drains [dict get $pair in1
 # Write the start of a deck
 # A seed switches the kit's mismatch on. The seed option goes above the
 # header because ngspice keeps the first seed it reads.
-proc deck_start {title seed vdd temp} {
+proc deck_start {title seed vdd temp {cell_netlist ""}} {
     global header stdcells netlist fixture latches corner_vdd
+    if {$cell_netlist eq ""} {
+        set cell_netlist $netlist
+    }
     set text "* $title\n"
     if {$seed ne ""} {
         append text ".option seed=$seed\n"
@@ -67,7 +70,7 @@ proc deck_start {title seed vdd temp} {
     if {$vdd ne ""} {
         append text ".param vdd=$vdd\n.temp $temp\n"
     }
-    append text ".include \"$stdcells\"\n.include \"$netlist\"\n.include \"$fixture\"\n"
+    append text ".include \"$stdcells\"\n.include \"$cell_netlist\"\n.include \"$fixture\"\n"
     append text [latch_nodesets $latches [expr {$vdd eq "" ? $corner_vdd : $vdd}]]
     return $text
 }
@@ -126,31 +129,43 @@ proc agreement_deck {name seed} {
 # The element fires with out driven high and then low by a 30 mV input,
 # captures, fires again and goes through one stress cycle of the fixture.
 # The drain that sits near the stress rail on the plateau is the selected
-# side.
+# side, and its Vds against the tail on that plateau is the stress drive.
 proc capture_deck {name} {
     global pair corner_vdd
     set first [dict get $pair in1]
     set second [dict get $pair in2]
+    set tail [dict get $pair tail]
     set text [deck_start "Model captured side" "" "" ""]
-    append text ".control\nset num_threads=1\nsave v(out) v(xcell.$first) v(xcell.$second)\n"
+    append text ".control\nset num_threads=1\nsave v(out) v(vrail) v(xcell.$first) v(xcell.$second) v(xcell.$tail)\n"
     foreach {label difference} {high -0.03 low 0.03} {
-        append text [string map [list @LABEL@ $label @HALF@ [expr {$difference / 2}] @FIRST@ $first @SECOND@ $second] {
+        append text [string map [list @LABEL@ $label @HALF@ [expr {$difference / 2}] @FIRST@ $first @SECOND@ $second @TAIL@ $tail] {
 alter vpos dc = @HALF@
 alter vneg dc = -@HALF@
 tran 10p 100n 0 20p
 let fired = -10
 let first = -10
 let second = -10
+let rail = -10
+let vds1 = -10
+let vds2 = -10
 meas tran fired find v(out) at=26n
 meas tran first avg v(xcell.@FIRST@) from=60n to=90n
 meas tran second avg v(xcell.@SECOND@) from=60n to=90n
-if fired < -5 or first < -5 or second < -5
+meas tran rail min v(vrail) from=60n to=90n
+let drive1 = v(xcell.@FIRST@) - v(xcell.@TAIL@)
+let drive2 = v(xcell.@SECOND@) - v(xcell.@TAIL@)
+meas tran vds1 avg drive1 from=60n to=90n
+meas tran vds2 avg drive2 from=60n to=90n
+if fired < -5 or first < -5 or second < -5 or rail < -5 or vds1 < -5 or vds2 < -5
   echo "error: the capture run gave no readings"
   quit 1
 end
 echo "fired @LABEL@ = $&fired"
 echo "drain1 @LABEL@ = $&first"
 echo "drain2 @LABEL@ = $&second"
+echo "rail @LABEL@ = $&rail"
+echo "vds1 @LABEL@ = $&vds1"
+echo "vds2 @LABEL@ = $&vds2"
 setplot const
 destroy all
 }]
@@ -167,22 +182,57 @@ destroy all
 # gives a fully-on nfet_g5v0d10v5 can be left out instead of cancelling the
 # rest.
 set noise_terms {1overf id igb igd igs rbdb rbpb rbpd rbps rbsb rd rg rs}
+proc noise_writes {name} {
+    global devices noise_terms folder
+    set text "noise v(xcell.out1,xcell.out2) vpos dec 10 1e3 1e10 1\nsetplot noise1\n"
+    append text "wrdata [file join $folder ${name}_total.txt] onoise_spectrum inoise_spectrum\n"
+    set index 0
+    foreach device $devices {
+        set vectors [lmap term $noise_terms {string cat onoise. [dict get $device name] . $term}]
+        append text "wrdata [file join $folder ${name}_device$index.txt] $vectors\n"
+        incr index
+    }
+    append text "echo \"noise_written = $index\"\nquit\n.endc\n.end\n"
+    return $text
+}
+
 proc noise_deck {name} {
-    global devices noise_terms corner_vdd folder
+    global corner_vdd
     set text [deck_start "Model noise at the metastable point" "" "" ""]
     append text ".nodeset v(xcell.out1)=[expr {$corner_vdd / 2}] v(xcell.out2)=[expr {$corner_vdd / 2}]\n"
     append text ".control\nset num_threads=1\n"
     append text "alter @vsaen\[pwl\] = \[ 0 $corner_vdd 1 $corner_vdd \]\nalter @vpos\[acmag\] = 1\n"
     append text "op\nlet split = v(xcell.out1) - v(xcell.out2)\necho \"metastable_split = \$&split\"\n"
-    append text "noise v(xcell.out1,xcell.out2) vpos dec 10 1e3 1e10 1\nsetplot noise1\n"
-    append text "wrdata [file join $folder noise_total.txt] onoise_spectrum inoise_spectrum\n"
-    set index 0
-    foreach device $devices {
-        set vectors [lmap term $noise_terms {string cat onoise. [dict get $device name] . $term}]
-        append text "wrdata [file join $folder noise_device$index.txt] $vectors\n"
-        incr index
+    append text [noise_writes $name]
+    write_deck $name $text
+}
+
+# Estimate the noise of a firing
+# The same terms are taken at the operating point of the integration phase:
+# saen high with the tail on, and out1 and out2 held near VDD by a bench
+# source through hold_ohm each, so the input pair stays in saturation and the
+# cross-coupled pair does not regenerate. The hold resistors are no element
+# devices, so their noise is not summed.
+set hold_ohm 1000
+proc firing_noise_deck {name} {
+    global corner_vdd netlist folder hold_ohm pair
+    set held [file join $folder cell_held.spice]
+    held_netlist $netlist $held hcisa_cell $hold_ohm
+    set first [dict get $pair in1]
+    set second [dict get $pair in2]
+    set tail [dict get $pair tail]
+    set text [deck_start "Model noise of the integration phase" "" "" "" $held]
+    append text "vnoise_hold noise_hold 0 {vdd}\n"
+    append text ".nodeset v(xcell.out1)=$corner_vdd v(xcell.out2)=$corner_vdd\n"
+    append text ".control\nset num_threads=1\n"
+    append text "alter @vsaen\[pwl\] = \[ 0 $corner_vdd 1 $corner_vdd \]\nalter @vpos\[acmag\] = 1\n"
+    append text "op\n"
+    append text "let out1 = v(xcell.out1)\nlet out2 = v(xcell.out2)\n"
+    append text "let vds1 = v(xcell.$first) - v(xcell.$tail)\nlet vds2 = v(xcell.$second) - v(xcell.$tail)\n"
+    foreach vector {out1 out2 vds1 vds2} {
+        append text "echo \"firing_$vector = \$&$vector\"\n"
     }
-    append text "echo \"noise_written = $index\"\nquit\n.endc\n.end\n"
+    append text [noise_writes $name]
     write_deck $name $text
 }
 
@@ -202,7 +252,8 @@ for {set sample 0} {$sample < $samples} {incr sample} {
 }
 capture_deck capture
 noise_deck noise
-lappend queue capture noise
+firing_noise_deck noise_firing
+lappend queue capture noise noise_firing
 
 # Run them, two at a time
 puts stderr "model: [llength $queue] decks in $folder"
@@ -263,90 +314,84 @@ if {[catch {
         } else {
             error "capture: no single drain was stressed after out $label ($first V and $second V)"
         }
+        set rail [need $values "rail $label" capture]
+        if {$rail < 2.0} {
+            error "capture: the stress rail fell to $rail V on the plateau after out $label"
+        }
+        dict set drive $label [need $values "vds[dict get $stressed $label] $label" capture]
     }
     if {[dict get $stressed high] == [dict get $stressed low]} {
         error "capture: side [dict get $stressed high] is stressed whatever was captured"
     }
     set captured_side [dict get $stressed high]
+
+    # Take the stress drive as the mean of the two selected sides
+    set stress_vds [expr {([dict get $drive high] + [dict get $drive low]) / 2.0}]
+    puts stderr [format "model: selected Vds %.4f V (side %d) and %.4f V (side %d)" \
+        [dict get $drive high] [dict get $stressed high] [dict get $drive low] [dict get $stressed low]]
 } message]} {
     puts stderr "model: $message"
     exit 1
 }
 
-# Read the noise terms
-# Each term is a density in V/sqrt(Hz), and a negative density shows as nan.
-# Only finite terms are summed, and the input-referred density divides by
-# the gain that the total output and input densities imply.
-proc read_columns {path} {
-    set handle [open $path]
-    set rows {}
-    foreach line [split [read $handle] \n] {
-        if {[string trim $line] eq ""} continue
-        lappend rows [regexp -all -inline {\S+} $line]
+# Read the noise estimates
+# Each spectrum is integrated over the band of one decision, from 1 kHz to
+# 1/(2 T), with T the integration time from saen to the read level at the
+# corner's point.
+proc noise_sigma {name} {
+    global folder devices band
+    set paths {}
+    for {set index 0} {$index < [llength $devices]} {incr index} {
+        lappend paths [file join $folder ${name}_device$index.txt]
     }
-    close $handle
-    return $rows
+    lassign [input_spectrum [file join $folder ${name}_total.txt] $paths] spectrum dropped
+    return [list [expr {1000.0 * sqrt([integrate_density $spectrum 1e3 $band])}] $dropped]
 }
 
 if {[catch {
+    set band [expr {1.0 / (2.0 * $integration_ns * 1e-9)}]
     set values [figures $outputs(noise)]
     set split [need $values metastable_split noise]
     if {abs($split) > 0.05} {
         error "noise: the operating point is not metastable (out1 - out2 = $split V)"
     }
-    set totals [read_columns [file join $folder noise_total.txt]]
-    set count [llength $totals]
-    set output_density [lrepeat $count 0.0]
-    set dropped 0
-    for {set index 0} {$index < [llength $devices]} {incr index} {
-        set rows [read_columns [file join $folder noise_device$index.txt]]
-        if {[llength $rows] != $count} {
-            error "noise: device $index has [llength $rows] frequencies, not $count"
-        }
-        set row 0
-        foreach columns $rows {
-            set sum [lindex $output_density $row]
-            foreach {frequency density} $columns {
-                if {[is_finite $density]} {
-                    set sum [expr {$sum + $density**2}]
-                } elseif {$row == 0} {
-                    incr dropped
-                }
-            }
-            lset output_density $row $sum
-            incr row
-        }
-    }
-    set spectrum {}
-    foreach columns $totals sum $output_density {
-        lassign $columns frequency total - input
-        if {![is_finite $input] || ![is_finite $total] || $input <= 0.0} {
-            error "noise: no input-referred density at $frequency Hz"
-        }
-        set gain [expr {$total / $input}]
-        lappend spectrum $frequency [expr {$sum / $gain**2}]
-    }
+    lassign [noise_sigma noise] noise_sigma_mv dropped
 
-    # Take the band of one decision
-    # The band ends at 1/(2 T), with T the integration time from saen to the
-    # read level at the corner's point, and starts at 1 kHz.
-    set band [expr {1.0 / (2.0 * $integration_ns * 1e-9)}]
-    set noise_sigma_mv [expr {1000.0 * sqrt([integrate_density $spectrum 1e3 $band])}]
+    # Check the integration point
+    # Both outputs must sit between the read level and VDD, and each input
+    # device must see a drain well above its tail.
+    set values [figures $outputs(noise_firing)]
+    foreach side {out1 out2} {
+        set level [need $values firing_$side noise_firing]
+        if {$level < 0.9 * $corner_vdd || $level > $corner_vdd} {
+            error "noise_firing: $side sits at $level V, outside the read level to VDD"
+        }
+    }
+    foreach side {vds1 vds2} {
+        set level [need $values firing_$side noise_firing]
+        if {abs($level) < 0.2} {
+            error "noise_firing: input device Vds is $level V, too low for saturation"
+        }
+    }
+    lassign [noise_sigma noise_firing] noise_firing_sigma_mv dropped_firing
 } message]} {
     puts stderr "model: $message"
     exit 1
 }
-puts stderr [format "model: noise band 1 kHz to %.0f MHz, %d negative device terms left out" [expr {$band / 1e6}] $dropped]
+puts stderr [format "model: noise band 1 kHz to %.0f MHz, %d and %d negative device terms left out" \
+    [expr {$band / 1e6}] $dropped $dropped_firing]
 
 # Write the parameter file
 set parameters [file join $folder model_params.txt]
 set handle [open $parameters w]
-puts $handle "hcipuf_column_model 1"
+puts $handle "hcipuf_column_model 2"
 puts $handle "# Fitted at corner $env(SIGNOFF_CORNER) from $netlist"
 puts $handle "vdd_points $vdd_points"
 puts $handle "temp_points $temp_points"
 puts $handle "systematic_mv $systematic"
-puts $handle [format "noise_sigma_mv %.6f" $noise_sigma_mv]
+puts $handle "# Noise of the integration phase (.noise estimate)"
+puts $handle [format "noise_sigma_mv %.6f" $noise_firing_sigma_mv]
+puts $handle [format "stress_vds_v %.6f" $stress_vds]
 puts $handle "captured_side $captured_side"
 puts $handle "noise_seed $noise_seed"
 puts $handle "devices [llength $devices]"
@@ -426,10 +471,50 @@ if {[catch {
     set error_rate [need $reinforced error_rate_pct reinforced]
     set error_rate_fresh [need $unreinforced error_rate_pct unreinforced]
     set ratio [need $reinforced min_offset_over_sigma reinforced]
+    set lowest [need $reinforced min_offset_mv reinforced]
     set presigma [need $reinforced presigma_mv reinforced]
     set stress [need $reinforced stress_s reinforced]
+    set stress_f [need $reinforced stress_f reinforced]
+    set stress_shift [need $reinforced stress_shift_mv reinforced]
+    set golden_ones [need $reinforced golden_ones reinforced]
 } message]} {
     puts stderr "model: $message"
+    exit 1
+}
+
+# Form the bit balance over model chips
+# Chip 0 is the reinforced run above. Every other chip draws its thresholds
+# and noise from its own seed base and needs only the stress and the golden
+# majority at 1.8 V and 25 C.
+set chips 10
+set chip_seed_step 100000
+proc golden_bits {label log} {
+    set found [regexp -all -inline -line {^golden_bits: ([01]+)$} $log]
+    if {[llength $found] != 2} {
+        puts stderr "model: the $label run printed [expr {[llength $found] / 2}] golden responses, not one"
+        exit 1
+    }
+    return [lindex $found 1]
+}
+set handle [open [file join $folder model_reinforced.log]]
+set responses [list [golden_bits reinforced [read $handle]]]
+close $handle
+for {set chip 1} {$chip < $chips} {incr chip} {
+    set label chip$chip
+    run_harness $label [list +golden_only +seed_base=[expr {$chip * $chip_seed_step}]]
+    set handle [open [file join $folder model_$label.log]]
+    lappend responses [golden_bits $label [read $handle]]
+    close $handle
+}
+if {[catch {
+    if {[regexp -all 1 [lindex $responses 0]] != $golden_ones} {
+        error "the golden response holds [regexp -all 1 [lindex $responses 0]] ones, not the $golden_ones printed"
+    }
+    set golden_ones_pct [expr {100.0 * $golden_ones / [string length [lindex $responses 0]]}]
+    set shares [ones_shares $responses]
+    set distances [word_distances $responses]
+} message]} {
+    puts stderr "model: bit balance: $message"
     exit 1
 }
 
@@ -437,9 +522,24 @@ if {[catch {
 puts [format "systematic_mv = %.4f" $corner_systematic]
 puts [format "offset_sigma_mv = %.4f" $presigma]
 puts [format "stress_s = %.3f" $stress]
+puts [format "stress_vds_v = %.4f" $stress_vds]
+puts [format "stress_f = %.4f" $stress_f]
+puts [format "stress_shift_mv = %.3f" $stress_shift]
 puts "captured_side = $captured_side"
 puts [format "noise_sigma_mv = %.4f" $noise_sigma_mv]
+puts [format "noise_firing_sigma_mv = %.4f" $noise_firing_sigma_mv]
 puts [format "offset_error_mv = %.4f" $worst]
+puts [format "min_offset_mv = %.3f" $lowest]
 puts [format "min_offset_over_sigma = %.4f" $ratio]
+puts [format "min_offset_over_noise_sigma = %.3f" [expr {$lowest / $noise_sigma_mv}]]
+puts [format "min_offset_over_firing_sigma = %.3f" [expr {$lowest / $noise_firing_sigma_mv}]]
+puts [format "golden_ones_pct = %.3f" $golden_ones_pct]
+puts "chips = $chips"
+puts [format "ones_pct_mean = %.3f" [dict get $shares mean]]
+puts [format "ones_pct_min = %.3f" [dict get $shares min]]
+puts [format "ones_pct_max = %.3f" [dict get $shares max]]
+puts [format "hamming_mean = %.4f" [dict get $distances mean]]
+puts [format "hamming_pair_min = %.4f" [dict get $distances min]]
+puts [format "hamming_pair_max = %.4f" [dict get $distances max]]
 puts [format "error_rate_unreinforced_pct = %.4f" $error_rate_fresh]
 puts [format "error_rate_pct = %.4f" $error_rate]

@@ -392,3 +392,161 @@ proc integrate_density {points low high} {
     }
     return $total
 }
+
+# Copy a cell netlist with its outputs held near the supply
+# Each of out1 and out2 gets a resistor to the global net noise_hold, which
+# a deck drives at VDD. The copy lives in the run folder and only the noise
+# deck of the firing reads it.
+proc held_netlist {source target cell resistance} {
+    set handle [open $source]
+    set lines [split [read $handle] \n]
+    close $handle
+    set inside 0
+    set held 0
+    set text "* [file tail $source] with out1 and out2 held through $resistance ohm\n.global noise_hold\n"
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+            set inside 1
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            append text "rnoise_hold1 out1 noise_hold $resistance\nrnoise_hold2 out2 noise_hold $resistance\n"
+            set inside 0
+            incr held
+        }
+        append text $line\n
+    }
+    if {$held != 1} {
+        error "$source: no closed subcircuit $cell to hold"
+    }
+    set handle [open $target w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Read a wrdata file into rows of words
+proc read_columns {path} {
+    set handle [open $path]
+    set rows {}
+    foreach line [split [read $handle] \n] {
+        if {[string trim $line] eq ""} continue
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    close $handle
+    return $rows
+}
+
+# Sum the element's own noise terms, input-referred
+# The total file holds frequency, output density, frequency and input
+# density. Each device file holds frequency and density pairs, one a term,
+# in V/sqrt(Hz). A negative density shows as nan and is left out. The gain
+# is the ratio of the total output and input densities. The result is the
+# spectrum as frequency and V^2/Hz pairs and the count of terms left out.
+proc input_spectrum {total_path device_paths} {
+    set totals [read_columns $total_path]
+    set count [llength $totals]
+    if {$count == 0} {
+        error "$total_path holds no frequency"
+    }
+    set output_density [lrepeat $count 0.0]
+    set dropped 0
+    foreach path $device_paths {
+        set rows [read_columns $path]
+        if {[llength $rows] != $count} {
+            error "$path has [llength $rows] frequencies, not $count"
+        }
+        set row 0
+        foreach columns $rows {
+            if {[llength $columns] % 2 != 0} {
+                error "$path row [expr {$row + 1}] holds an odd number of values"
+            }
+            set sum [lindex $output_density $row]
+            foreach {frequency density} $columns {
+                if {[is_finite $density]} {
+                    set sum [expr {$sum + $density**2}]
+                } elseif {[string match -nocase *nan* $density]} {
+                    if {$row == 0} {
+                        incr dropped
+                    }
+                } else {
+                    error "$path row [expr {$row + 1}]: $density is not a density"
+                }
+            }
+            lset output_density $row $sum
+            incr row
+        }
+    }
+    set spectrum {}
+    foreach columns $totals sum $output_density {
+        if {[llength $columns] != 4} {
+            error "$total_path: a row holds [llength $columns] values, not 4"
+        }
+        lassign $columns frequency total - input
+        if {![is_finite $frequency] || ![is_finite $input] || ![is_finite $total] || $input <= 0.0} {
+            error "no input-referred density at $frequency Hz"
+        }
+        set gain [expr {$total / $input}]
+        lappend spectrum $frequency [expr {$sum / $gain**2}]
+    }
+    return [list $spectrum $dropped]
+}
+
+# Check golden responses for the bit balance
+# Each chip is a string of 0 and 1, element 0 first, cut into 16-bit words.
+proc check_responses {chips least} {
+    if {[llength $chips] < $least} {
+        error "[llength $chips] chips, fewer than $least"
+    }
+    set length [string length [lindex $chips 0]]
+    foreach chip $chips {
+        if {![regexp {^[01]+$} $chip]} {
+            error "a response holds a character other than 0 and 1"
+        }
+        if {[string length $chip] != $length || $length % 16 != 0} {
+            error "responses of [string length $chip] and $length bits do not form equal 16-bit words"
+        }
+    }
+}
+
+# Share of ones of each chip, %, as mean, smallest and largest
+proc ones_shares {chips} {
+    check_responses $chips 1
+    set shares [lmap chip $chips {
+        expr {100.0 * [regexp -all 1 $chip] / [string length $chip]}
+    }]
+    set sum 0.0
+    foreach share $shares {
+        set sum [expr {$sum + $share}]
+    }
+    return [dict create mean [expr {$sum / [llength $shares]}] \
+        min [tcl::mathfunc::min {*}$shares] max [tcl::mathfunc::max {*}$shares]]
+}
+
+# Mean Hamming distance of 16-bit words between chips
+# Word w of chip a is compared with word w of chip b, for every pair. Each
+# pair's mean is its distance summed over the words over the word count,
+# and the result gives the mean over pairs, the smallest and the largest.
+proc word_distances {chips} {
+    check_responses $chips 2
+    set words [expr {[string length [lindex $chips 0]] / 16}]
+    set means {}
+    set count [llength $chips]
+    for {set a 0} {$a < $count} {incr a} {
+        for {set b [expr {$a + 1}]} {$b < $count} {incr b} {
+            set first [lindex $chips $a]
+            set second [lindex $chips $b]
+            set distance 0
+            for {set i 0} {$i < [string length $first]} {incr i} {
+                if {[string index $first $i] ne [string index $second $i]} {
+                    incr distance
+                }
+            }
+            lappend means [expr {double($distance) / $words}]
+        }
+    }
+    set sum 0.0
+    foreach mean $means {
+        set sum [expr {$sum + $mean}]
+    }
+    return [dict create mean [expr {$sum / [llength $means]}] \
+        min [tcl::mathfunc::min {*}$means] max [tcl::mathfunc::max {*}$means] pairs [llength $means]]
+}

@@ -19,13 +19,15 @@ module hcipuf_column_model #(
 
     // Aging law
     // The stress age grows by one clock period times the time acceleration
-    // in every cycle that the selected side sees the rail. F(Vds) is taken
-    // as 1, its value at the design stress Vds of 2.65 V, because the stress
-    // bias rows hold the selected Vds near that value.
+    // times F(Vds)^(1/0.45) in every cycle that the selected side sees the
+    // rail. Vds is the selected device's, read from the transistor stress
+    // cycle at the fitted corner.
     localparam real STRESS_STEP_S   = CLOCK_NS * 1.0e-9 * (2.0 ** (30 - PRESCALE));
     localparam real DESIGN_SHIFT_MV = 150.0;
     localparam real DESIGN_AGE_S    = 125.0;
     localparam real AGING_EXPONENT  = 0.45;
+    localparam real DESIGN_VDS_V    = 2.65;
+    localparam real CUTOFF_VDS_V    = 1.0;
     localparam real TWO_PI          = 6.283185307179586;
 
     // Fitted parameters
@@ -33,7 +35,10 @@ module hcipuf_column_model #(
     real         temp_point [3];
     real         systematic_mv [9];
     real         noise_sigma_mv;
+    real         stress_vds_v;
+    real         stress_f;
     int          captured_side;
+    int          format_version;
     longint      noise_seed;
     int          device_count;
     string       device_type [MAX_DEVICES];
@@ -48,6 +53,7 @@ module hcipuf_column_model #(
     real         fresh_mv [N][9];
     real         side_sensitivity [2][9];
     real         age_s [N][2];
+    real         stress_time_s [N];
     logic        polarity [N];
     longint unsigned noise_state [N];
 
@@ -121,6 +127,13 @@ module hcipuf_column_model #(
         return low * (1.0 - u) + high * u;
     endfunction
 
+    // Stress drive of a selected device
+    // F(2.65 V) = 1, and F falls linearly to zero at 1 V.
+    function automatic real stress_factor(input real vds);
+        if (vds <= CUTOFF_VDS_V) return 0.0;
+        return (vds - CUTOFF_VDS_V) / (DESIGN_VDS_V - CUTOFF_VDS_V);
+    endfunction
+
     function automatic real aging_shift_mv(input real age);
         if (age <= 0.0) return 0.0;
         return DESIGN_SHIFT_MV * ((age / DESIGN_AGE_S) ** AGING_EXPONENT);
@@ -190,6 +203,7 @@ module hcipuf_column_model #(
         int    handle, line_number, devices_read;
         string line, words [$];
         bit    have_version, have_vdd, have_temp, have_systematic, have_noise, have_side, have_seed, have_end;
+        bit    have_vds;
 
         handle = $fopen(path, "r");
         if (handle == 0) $fatal(1, "hcipuf_column_model: cannot open parameter file %s", path);
@@ -197,6 +211,7 @@ module hcipuf_column_model #(
         device_count = -1;
         devices_read = 0;
         {have_version, have_vdd, have_temp, have_systematic, have_noise, have_side, have_seed, have_end} = '0;
+        have_vds = 0;
 
         while (!$feof(handle)) begin
             line = "";
@@ -210,9 +225,22 @@ module hcipuf_column_model #(
             case (words[0])
                 "hcipuf_column_model": begin
                     expect_words(words, 2, path, line_number);
-                    if (have_version || whole_number(words[1], path, line_number) != 1)
-                        $fatal(1, "hcipuf_column_model: %s: not a version 1 parameter file", path);
+                    if (have_version)
+                        $fatal(1, "hcipuf_column_model: %s line %0d: a second version line", path, line_number);
+                    format_version = int'(whole_number(words[1], path, line_number));
+                    if (format_version != 1 && format_version != 2)
+                        $fatal(1, "hcipuf_column_model: %s: not a version 1 or 2 parameter file", path);
                     have_version = 1;
+                end
+                "stress_vds_v": begin
+                    expect_words(words, 2, path, line_number);
+                    if (format_version < 2)
+                        $fatal(1, "hcipuf_column_model: %s line %0d: stress_vds_v needs a version 2 file", path, line_number);
+                    stress_vds_v = number(words[1], path, line_number);
+                    if (stress_vds_v <= CUTOFF_VDS_V || stress_vds_v > 5.0)
+                        $fatal(1, "hcipuf_column_model: %s line %0d: stress_vds_v must be above %.1f V and at most 5 V",
+                               path, line_number, CUTOFF_VDS_V);
+                    have_vds = 1;
                 end
                 "vdd_points": begin
                     expect_words(words, 4, path, line_number);
@@ -300,6 +328,16 @@ module hcipuf_column_model #(
             $fatal(1, "hcipuf_column_model: %s holds %0d device lines, not the declared %0d", path, devices_read, device_count);
         if (!have_end)
             $fatal(1, "hcipuf_column_model: %s is cut short before its end line", path);
+
+        // Take the stress drive
+        // A version 1 file predates the Vds entry and stands for the design
+        // Vds, so F = 1. A version 2 file must give it.
+        if (format_version == 1) begin
+            stress_vds_v = DESIGN_VDS_V;
+        end else if (!have_vds) begin
+            $fatal(1, "hcipuf_column_model: %s lacks stress_vds_v", path);
+        end
+        stress_f = stress_factor(stress_vds_v);
     endfunction
 
     // Read explicit threshold shifts in place of the draws
@@ -333,15 +371,21 @@ module hcipuf_column_model #(
 
     // Build every element's fresh offset at the nine points
     initial begin : setup
-        string parameter_path, threshold_path;
-        bit    replay;
-        int    sides [2];
+        string  parameter_path, threshold_path;
+        bit     replay;
+        int     sides [2];
+        longint seed_base;
 
         if (!$value$plusargs("model_params=%s", parameter_path))
             $fatal(1, "hcipuf_column_model: no parameter file given (+model_params=FILE)");
         read_parameters(parameter_path);
         replay = $value$plusargs("model_thresholds=%s", threshold_path);
         if (replay) read_thresholds(threshold_path);
+
+        // Offset every seed for another chip
+        // Chip 0 (no seed base) keeps the file's own seeds.
+        if (!$value$plusargs("seed_base=%d", seed_base)) seed_base = 0;
+        if (seed_base < 0) $fatal(1, "hcipuf_column_model: seed_base must not be negative");
 
         // Sum the sensitivities of each input side
         sides = '{0, 0};
@@ -367,13 +411,14 @@ module hcipuf_column_model #(
                     dvth = replay_shift_mv[e][k];
                 end else begin
                     dvth = pelgrom_sigma_mv(device_type[k], device_w[k], device_l[k], device_mult[k]) *
-                           gaussian_at(mix(mix(64'(device_seed[k])) ^ 64'(e)));
+                           gaussian_at(mix(mix(64'(device_seed[k] + seed_base)) ^ 64'(e)));
                 end
                 for (int p = 0; p < 9; p++) fresh_mv[e][p] += sensitivity[k][p] * dvth;
             end
-            noise_state[e] = mix(mix(64'(noise_seed)) ^ 64'(e));
+            noise_state[e] = mix(mix(64'(noise_seed + seed_base)) ^ 64'(e));
             age_s[e][0] = 0.0;
             age_s[e][1] = 0.0;
+            stress_time_s[e] = 0.0;
             polarity[e] = 1'b0;
             decided_offset_mv[e] = 0.0;
         end
@@ -414,7 +459,8 @@ module hcipuf_column_model #(
             for (int e = 0; e < N; e++) begin
                 int side;
                 side = polarity[e] ? captured_side - 1 : 2 - captured_side;
-                age_s[e][side] <= age_s[e][side] + STRESS_STEP_S;
+                age_s[e][side] <= age_s[e][side] + STRESS_STEP_S * (stress_f ** (1.0 / AGING_EXPONENT));
+                stress_time_s[e] <= stress_time_s[e] + STRESS_STEP_S;
             end
         end
     end

@@ -88,15 +88,25 @@ module hcipuf_model_harness #(
         int           worst [POINTS];
         int           ones, errors, figure, figure_point;
         real          sigma_mv, lowest, ratio;
-        string        point_order;
-        bit           unreinforced;
+        string        point_order, text;
+        bit           unreinforced, golden_only;
+        int           points;
 
         // Read the run options
+        // A golden-only run reinforces and evaluates at 1.8 V and 25 C alone,
+        // which is all that another chip of the bit balance needs.
         unreinforced = $test$plusargs("unreinforced");
+        golden_only = $test$plusargs("golden_only");
+        if (golden_only && unreinforced) $fatal(1, "harness: golden_only and unreinforced exclude each other");
         if (!$value$plusargs("point_order=%s", point_order)) point_order = "forward";
         if (point_order != "forward" && point_order != "reverse")
             $fatal(1, "harness: point_order must be forward or reverse, not %s", point_order);
         for (int p = 0; p < POINTS; p++) order[p] = (point_order == "reverse") ? POINTS - 1 - p : p;
+        points = POINTS;
+        if (golden_only) begin
+            order[0] = NOMINAL;
+            points = 1;
+        end
 
         // Release reset
         repeat (4) @(negedge clk);
@@ -123,11 +133,13 @@ module hcipuf_model_harness #(
         if (!unreinforced) begin
             $display("harness: reinforcing %0d elements", N);
             reinforce();
-            $display("stress_s = %.3f", column.age_s[0][0] + column.age_s[0][1]);
+            $display("stress_s = %.3f", column.stress_time_s[0]);
+            $display("stress_f = %.6f", column.stress_f);
+            $display("stress_shift_mv = %.4f", column.aging_shift_mv(column.age_s[0][0] + column.age_s[0][1]));
         end
 
         // Evaluate at each point
-        for (int n = 0; n < POINTS; n++) begin
+        for (int n = 0; n < points; n++) begin
             int p;
             p = order[n];
             vdd = POINT_VDD[p / 3];
@@ -156,6 +168,14 @@ module hcipuf_model_harness #(
             for (int i = 0; i < EVALUATIONS; i++) ones += int'(results[NOMINAL][i][e]);
             golden[e] = (2 * ones > EVALUATIONS);
         end
+        text = "";
+        for (int e = 0; e < N; e++) text = {text, golden[e] ? "1" : "0"};
+        $display("golden_bits: %s", text);
+        $display("golden_ones = %0d", $countones(golden));
+        if (golden_only) begin
+            $finish;
+            disable run;
+        end
 
         // Take the worst evaluation of each point, then the worst point
         figure = -1;
@@ -180,7 +200,6 @@ module hcipuf_model_harness #(
         lowest = lowest_offset_mv[0];
         for (int p = 1; p < POINTS; p++) if (lowest_offset_mv[p] < lowest) lowest = lowest_offset_mv[p];
         ratio = lowest / sigma_mv;
-        $display("golden_ones = %0d", $countones(golden));
         $display("worst_errors = %0d", figure);
         $display("worst_vdd = %.2f", POINT_VDD[figure_point / 3]);
         $display("worst_temp = %.0f", POINT_TEMP[figure_point % 3]);

@@ -16,7 +16,8 @@ module model_tb;
                                       '{20.0, 30.0, -5.0}};
 
     // 12 stress cycles of 10 ns at an acceleration of 2^26 are 8.053 s,
-    // which shift the threshold by 150 mV x (8.053 / 125)^0.45
+    // which shift the threshold by 150 mV x (8.053 / 125)^0.45 at F = 1. The
+    // age scales with F^(1/0.45), so the shift scales with F.
     localparam int  STRESS_CYCLES = 12;
     localparam real AGED_MV = 43.66809668;
 
@@ -103,8 +104,35 @@ module model_tb;
         end
     endtask
 
+    // Check the stress drive F(Vds) at known points
+    // A slipped sign, slope or cut-off moves at least one of these by far more
+    // than the tolerance.
+    localparam int  DRIVE_POINTS = 6;
+    localparam real DRIVE_VDS [DRIVE_POINTS] = '{2.65, 1.825, 1.0, 0.5, 2.32, 2.9};
+    localparam real DRIVE_F [DRIVE_POINTS]   = '{1.0, 0.5, 0.0, 0.0, 0.8, 1.151515152};
+
+    task automatic check_drive();
+        real seen;
+        for (int i = 0; i < DRIVE_POINTS; i++) begin
+            seen = dut.stress_factor(DRIVE_VDS[i]);
+            if (seen - DRIVE_F[i] > 1e-6 || DRIVE_F[i] - seen > 1e-6) begin
+                $display("FAIL F(%.3f V) = %.6f, expected %.6f", DRIVE_VDS[i], seen, DRIVE_F[i]);
+                failures++;
+            end
+        end
+    endtask
+
     initial begin
         logic held [N];
+        real  drive;
+
+        // Read the expected stress drive of the parameter file
+        if (!$value$plusargs("expect_f=%f", drive)) drive = 1.0;
+        check_drive();
+        if (dut.stress_f - drive > 1e-9 || drive - dut.stress_f > 1e-9) begin
+            $display("FAIL the file gives F = %.6f, expected %.6f", dut.stress_f, drive);
+            failures++;
+        end
 
         // Check the noise draws alone
         if ($test$plusargs("noise")) begin
@@ -178,7 +206,7 @@ module model_tb;
             temp = POINT_TEMP[p % 3];
             fire();
             for (int e = 0; e < N; e++)
-                check(e, fresh_mv(e, p) + (held[e] ? SIDE1[p] : SIDE2[p]) * AGED_MV, fresh_mv(e, p),
+                check(e, fresh_mv(e, p) + (held[e] ? SIDE1[p] : SIDE2[p]) * AGED_MV * drive, fresh_mv(e, p),
                       $sformatf("after stress at %.2f V %.0f C", vdd, temp));
         end
 

@@ -53,6 +53,11 @@ foreach {about arguments message} [list \
     "threshold line one value short" [list +model_params=[case_file ordering.txt] +model_thresholds=[case_file short_thresholds.txt]] {line 2 holds 2 values, not 3} \
     "threshold value garbled" [list +model_params=[case_file ordering.txt] +model_thresholds=[case_file garbled_thresholds.txt]] {0x is not a number} \
     "threshold file short of elements" [list +model_params=[case_file ordering.txt] +model_thresholds=[case_file known_thresholds.txt]] {ends before element 4} \
+    "version 2 file without stress_vds_v" [list +model_params=[case_file no_vds_line.txt]] {lacks stress_vds_v} \
+    "garbled stress_vds_v" [list +model_params=[case_file garbled_vds.txt]] {2.3x2 is not a number} \
+    "stress_vds_v at or below 1 V" [list +model_params=[case_file low_vds.txt]] {stress_vds_v must be above 1.0 V} \
+    "stress_vds_v in a version 1 file" [list +model_params=[case_file vds_in_version1.txt]] {stress_vds_v needs a version 2 file} \
+    "golden_only with unreinforced" [list +model_params=[case_file ordering_drive.txt] +golden_only +unreinforced] {exclude each other} \
 ] {
     lassign [run $arguments] status output
     report $about [expr {$status != 0 && [string first $message $output] >= 0 && [value $output error_rate_pct] eq ""}] \
@@ -118,6 +123,60 @@ report "reinforced column" \
            abs([value $output presigma_mv] - $sigma) < 1e-3 &&
            abs([value $output min_offset_over_sigma] - $lowest / $sigma) < 1e-3}] \
     "stress_s [value $output stress_s], error_rate_pct [value $output error_rate_pct], min_offset_mv [value $output min_offset_mv] (expected [format %.4f $lowest]), presigma_mv [value $output presigma_mv] (expected [format %.4f $sigma])"
+
+# Reinforce at a stress drive of 0.8
+# F(2.32 V) = 0.8 scales the age by 0.8^(1/0.45) and the shift by 0.8, so
+# the shift is 121.649 mV and every element still holds its sign.
+set drive_shift [expr {0.8 * $shift}]
+set lowest 1e9
+foreach value $systematic {
+    for {set e 0} {$e < 16} {incr e} {
+        set fresh [expr {$e - 7.5}]
+        set aged [expr {$fresh + $value + ($fresh > 0 ? $drive_shift : -$drive_shift)}]
+        set lowest [expr {min($lowest, abs($aged))}]
+    }
+}
+lassign [run [list +model_params=[case_file ordering_drive.txt] +model_thresholds=[case_file ordering_thresholds.txt]]] status output
+report "reinforced column at F = 0.8" \
+    [expr {$status == 0 && abs([value $output stress_s] - 128.849) < 1e-3 &&
+           abs([value $output stress_f] - 0.8) < 1e-6 &&
+           abs([value $output stress_shift_mv] - $drive_shift) < 1e-3 &&
+           abs([value $output min_offset_mv] - $lowest) < 1e-3 &&
+           abs([value $output error_rate_pct]) < 1e-9}] \
+    "stress_s [value $output stress_s], stress_f [value $output stress_f], stress_shift_mv [value $output stress_shift_mv] (expected [format %.4f $drive_shift]), min_offset_mv [value $output min_offset_mv] (expected [format %.4f $lowest])"
+report "design drive of a version 1 file" \
+    [expr {abs([value [lindex [run $replay] 1] stress_f] - 1.0) < 1e-9}] "stress_f [value [lindex [run $replay] 1] stress_f]"
+
+# Form golden responses of other chips
+# A golden-only run gives the same response as the full run of its chip,
+# and another seed base draws another chip.
+proc golden {output} {
+    if {[regexp -line {^golden_bits: ([01]+)$} $output -> bits]} {
+        return $bits
+    }
+    return ""
+}
+set drawn [list +model_params=[case_file drawn.txt]]
+lassign [run $drawn] status output
+set full [golden $output]
+lassign [run [concat $drawn +golden_only]] status output
+set only [golden $output]
+report "golden-only run of chip 0" \
+    [expr {$status == 0 && [string length $full] == 16 && $only eq $full && [value $output error_rate_pct] eq "" &&
+           [regexp -all 1 $full] == [value $output golden_ones]}] "full $full, golden-only $only"
+lassign [run [concat $drawn +golden_only +seed_base=0]] status output
+report "seed base 0 is chip 0" [expr {$status == 0 && [golden $output] eq $full}] "gave [golden $output]"
+set others {}
+foreach base {100000 200000} {
+    lassign [run [concat $drawn +golden_only +seed_base=$base]] status output
+    lappend others [golden $output]
+}
+report "other seed bases draw other chips" \
+    [expr {[string length [lindex $others 0]] == 16 && [lindex $others 0] ne $full &&
+           [lindex $others 1] ne $full && [lindex $others 0] ne [lindex $others 1]}] "chips $full $others"
+lassign [run [concat $drawn +golden_only +seed_base=-5]] status output
+report "refuse a negative seed base" [expr {$status != 0 && [string first "must not be negative" $output] >= 0}] \
+    "exit $status"
 
 if {$failures > 0} {
     puts "test_harness: FAIL, $failures cases"

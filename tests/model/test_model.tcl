@@ -43,6 +43,29 @@ report "known offsets, bits and aging" \
     [expr {$status == 0 && [regexp -line {^model_tb: PASS$} $output] && ![regexp {FAIL} $output]}] \
     [lindex [regexp -line -inline {^FAIL.*$} $output] 0]
 
+# Known aging at two stress drives
+# The design Vds must age as a version 1 file does, and half the drive must
+# halve every aged shift.
+foreach {file drive} {known_design_drive.txt 1.0 known_half_drive.txt 0.5} {
+    puts "test_model: running $file"
+    lassign [run_bench $file +expect_f=$drive] status output
+    report "aging at F = $drive" \
+        [expr {$status == 0 && [regexp -line {^model_tb: PASS$} $output] && ![regexp {FAIL} $output]}] \
+        [lindex [regexp -line -inline {^FAIL.*$} $output] 0]
+}
+
+# A drive taken as 1 where the file gives 0.5 must fail as a factor of 2
+puts "test_model: running with the wrong drive expected"
+lassign [run_bench known_half_drive.txt +expect_f=1.0] status output
+set factors [regexp -all -inline -line {factor (-?[0-9.]+)\)$} $output]
+set halved 1
+foreach {all factor} $factors {
+    if {abs($factor - 0.5) > 0.01} { set halved 0 }
+}
+report "half drive shows as a factor of 0.5" \
+    [expr {![regexp -line {^model_tb: PASS$} $output] && [llength $factors] > 0 && $halved}] \
+    "factors [lmap {all factor} $factors {set factor}]"
+
 # A flipped captured side must fail as a factor of about -1
 puts "test_model: running with the captured side flipped"
 lassign [run_bench flipped_side.txt] status output

@@ -146,6 +146,106 @@ report "figures" [expr {[dict get $values trip_mv] == 1.25 && [dict get $values 
 set failed [catch {figures "trip_mv = nan"} result]
 report "refuse a figure that is no number" $failed "gave $result"
 
+# Hold a cell's outputs for the noise of the integration phase
+# The resistors must land inside the named cell and nowhere else.
+puts "test_model_bench: holding outputs"
+set held [file join $build held.spice]
+held_netlist [file join $cases cell_hierarchy.spice] $held hcisa_cell 1000
+set circuits [spice_subcircuits $held]
+set body [dict get $circuits hcisa_cell body]
+set holds [lsearch -all -inline -glob $body rnoise_hold*]
+report "hold resistors inside the cell" \
+    [expr {$holds eq {{rnoise_hold1 out1 noise_hold 1000} {rnoise_hold2 out2 noise_hold 1000}}}] "read $holds"
+set elsewhere 0
+dict for {name circuit} $circuits {
+    if {$name ne "hcisa_cell" && [llength [lsearch -all -glob [dict get $circuit body] rnoise_hold*]] > 0} {
+        incr elsewhere
+    }
+}
+set handle [open $held]
+set text [read $handle]
+close $handle
+report "hold net global and no other subcircuit held" \
+    [expr {$elsewhere == 0 && [regexp -line {^\.global noise_hold$} $text]}] "$elsewhere other subcircuits"
+set failed [catch {held_netlist [file join $cases cell_hierarchy.spice] $held hcisa_column 1000} result]
+report "refuse to hold a missing cell" [expr {$failed && [string first "no closed subcircuit hcisa_column" $result] >= 0}] "gave $result"
+set failed [catch {held_netlist [file join $cases cell_unclosed.spice] $held hcisa_cell 1000} result]
+report "refuse to hold an unclosed cell" [expr {$failed && [string first "no closed subcircuit" $result] >= 0}] "gave $result"
+
+# Sum device noise terms into an input-referred spectrum
+# The gain is 10 at both frequencies. Device 0 gives 3 and 4 nV/sqrt(Hz)
+# and one nan term, device 1 gives 12, so the output density is 13 nV and
+# the input density 1.69e-18 V^2/Hz at the first point.
+puts "test_model_bench: summing noise terms"
+proc write_rows {path rows} {
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle " [join $row {  }]"
+    }
+    close $handle
+}
+set total [file join $build noise_total.txt]
+set first [file join $build noise_device0.txt]
+set second [file join $build noise_device1.txt]
+write_rows $total {{1e3 1e-7 1e3 1e-8} {1e4 2e-7 1e4 2e-8}}
+write_rows $first {{1e3 3e-9 1e3 4e-9 1e3 nan} {1e4 6e-9 1e4 8e-9 1e4 nan}}
+write_rows $second {{1e3 12e-9 1e3 0} {1e4 24e-9 1e4 0}}
+lassign [input_spectrum $total [list $first $second]] spectrum dropped
+set wanted {1e3 1.69e-18 1e4 6.76e-18}
+set close [expr {[llength $spectrum] == 4}]
+foreach {f s} $spectrum {wf ws} $wanted {
+    if {$f ne "" && $wf ne "" && ($f != $wf || abs($s / $ws - 1.0) > 1e-9)} { set close 0 }
+}
+report "input-referred spectrum" [expr {$close && $dropped == 1}] "gave $spectrum, $dropped left out"
+write_rows [file join $build noise_short.txt] {{1e3 3e-9 1e3 4e-9}}
+set failed [catch {input_spectrum $total [list $first [file join $build noise_short.txt]]} result]
+report "refuse a device file short of frequencies" [expr {$failed && [string first "1 frequencies, not 2" $result] >= 0}] "gave $result"
+write_rows [file join $build noise_garbled.txt] {{1e3 3e-9 1e3 4e-9x} {1e4 6e-9 1e4 8e-9}}
+set failed [catch {input_spectrum $total [list $first [file join $build noise_garbled.txt]]} result]
+report "refuse a garbled density" [expr {$failed && [string first "is not a density" $result] >= 0}] "gave $result"
+set failed [catch {input_spectrum $total [list [file join $build noise_absent.txt]]} result]
+report "refuse a missing device file" $failed "gave $result"
+
+# Measure the bit balance of known chips
+# Words of 0x0000, 0x000f and 0x00ff give pair distances of 4, 8 and 4, so
+# the mean is 16/3 with 4 the smallest and 8 the largest in either order.
+puts "test_model_bench: measuring the bit balance"
+set zeros [string repeat 0 32]
+set four [string repeat 1111000000000000 2]
+set eight [string repeat 1111111100000000 2]
+set ones [string repeat 1 32]
+set result [word_distances [list $zeros $zeros $zeros]]
+report "identical chips are 0 apart" [expr {[dict get $result mean] == 0 && [dict get $result max] == 0}] "gave $result"
+set result [word_distances [list $zeros $ones]]
+report "complementary chips are 16 apart" \
+    [expr {[dict get $result mean] == 16 && [dict get $result min] == 16 && [dict get $result pairs] == 1}] "gave $result"
+foreach order [list [list $zeros $four $eight] [list $eight $four $zeros]] name {forward reverse} {
+    set result [word_distances $order]
+    report "known words, $name order" \
+        [expr {abs([dict get $result mean] - 16.0 / 3.0) < 1e-9 && [dict get $result min] == 4 &&
+               [dict get $result max] == 8 && [dict get $result pairs] == 3}] "gave $result"
+}
+set mixed [string cat [string repeat 0 16] [string repeat 1 16]]
+set result [word_distances [list $zeros $mixed]]
+report "one word apart in two is a mean of 8" [expr {[dict get $result mean] == 8}] "gave $result"
+foreach order [list [list $zeros $four $eight] [list $eight $zeros $four]] name {forward reverse} {
+    set result [ones_shares $order]
+    report "shares of ones, $name order" \
+        [expr {abs([dict get $result mean] - 25.0) < 1e-9 && [dict get $result min] == 0 &&
+               [dict get $result max] == 50}] "gave $result"
+}
+foreach {chips message about} [list \
+    [list $zeros [string replace $four 3 3 2]] "other than 0 and 1" "a garbled bit" \
+    [list $zeros [string range $four 0 end-1]] "do not form equal 16-bit words" "a short response" \
+    [list [string range $zeros 0 14] [string range $zeros 0 14]] "do not form equal 16-bit words" "a part word" \
+    [list $zeros] "fewer than 2" "a single chip" \
+] {
+    set failed [catch {word_distances $chips} result]
+    report "refuse $about" [expr {$failed && [string first $message $result] >= 0}] "gave $result"
+}
+set failed [catch {ones_shares [list "0101 0101"]} result]
+report "refuse a share of a garbled response" [expr {$failed && [string first "other than 0 and 1" $result] >= 0}] "gave $result"
+
 if {$failures > 0} {
     puts "test_model_bench: FAIL, $failures cases"
     exit 1

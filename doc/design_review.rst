@@ -7,6 +7,8 @@ the faults they could show. A second reading of the plan added R9. The table
 keeps each failing case, its severity, the fix taken and the test or run that
 covers it. R10 to R18 come from a reading of the first landed column, its
 netlists and benches, and its column run at tt written out for one element.
+R26 and R28 come from a reading of the column model fitted on the drawn
+element.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +203,38 @@ netlists and benches, and its column run at tt written out for one element.
        the isolated state with saen low reaches VDD no sooner than the
        isolation device conducts.
      - column bench, VDD current during stress printed.
+   * - R26
+     - The model took F(Vds) = 1, while the selected Vds of the transistor
+       benches gives F of about 0.95 at fast and 1.08 at slow, so the
+       modelled threshold shift was off by -5 to +8%.
+     - low
+     - The model bench reads the selected device's Vds (selected drain
+       against the tail) on the stress plateau of its capture deck at the
+       corner and writes it to the parameter file as stress_vds_v. The model
+       ages by F(Vds)^(1/0.45) and prints F and the shift after code 11
+       stress. The element fixture reads 2.652 V (tt), 2.757 V (slow) and
+       2.515 V (fast), so F = 1.001, 1.065 and 0.918.
+     - model bench at every corner (stress_vds_v, stress_f,
+       stress_shift_mv, unjudged); tests/model/test_model.tcl (F at known
+       Vds, half the drive halves the shift) and test_harness.tcl (a
+       missing or garbled stress_vds_v line is refused).
+   * - R28
+     - The noise sigma came from .noise at a DC metastable point, where the
+       input pair sits in its linear region (12 uA, gm 0.059 mS and a Vds
+       of 34 mV at tt), integrated to 1/(2 T). It followed that operating
+       point rather than a firing (7.06, 8.46 and 8.75 mV at tt, slow and
+       fast), and the zero-error result rests on the smallest post-stress
+       offset over it.
+     - medium
+     - A second .noise estimate is taken at the operating point of the
+       integration phase: saen high, out1 and out2 held near VDD by a bench
+       source through 1 kohm, so the input pair is in saturation (52 uA,
+       gm 0.362 mS at tt). It is integrated over the same band and gives
+       0.506, 0.338 and 0.762 mV. The model uses it, both figures are
+       printed with the smallest post-stress offset over each, and
+       doc/notes/model-noise-firing.md gives the reasons. Both remain
+       estimates from .noise.
+     - model bench at every corner (noise_sigma_mv,
+       noise_firing_sigma_mv, min_offset_over_noise_sigma,
+       min_offset_over_firing_sigma, unjudged); tests/model/test_model_bench.tcl
+       for the held netlist and the noise sum.

@@ -57,7 +57,7 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | setup_slack_fast, hold_slack_fast | at least 0 ns | 7.0372 ns, 0.1651 ns | flow | routed sequencer, fast Liberty alone |
 | route_violations | none | 0 | flow | routed sequencer |
 
-In the column runs at tt the smallest offset after stress is 145.9 mV, 7.4 times the pre-stress sigma, and the column draws 0.57 to 0.60 uA from VDD during stress. In the model the smallest offset after stress is 6.1 to 6.8 pre-stress sigma over the three corners, and without reinforcement 13.9 to 16.4 % of the bits flip at the worst point. The planted fault for the model (the polarity latch fed from the winning side) is a listed miss, for the reason in doc/notes/model-polarity-fault-miss.md. The planted rail_on fault is caught by the logic bench (logic_bench went from 0 to 43 failed checks on the patched copy).
+In the column runs at tt the smallest offset after stress is 145.9 mV, 7.4 times the pre-stress sigma, and the column draws 0.57 to 0.60 uA from VDD during stress. In the model the smallest offset after stress is 6.6 to 8.0 pre-stress sigma over the three corners, and without reinforcement 3.8 to 4.2 % of the bits flip at the worst point (the model bench's runs in Column model, not the CI run). The planted fault for the model (the polarity latch fed from the winning side) is a listed miss, for the reason in doc/notes/model-polarity-fault-miss.md. The planted rail_on fault is caught by the logic bench (logic_bench went from 0 to 43 failed checks on the patched copy).
 
 The specification states the energy row on the schematic. signoff judges every row of the column configuration on the drawn element, so `make energy-schematic`, which runs the energy bench on the schematic element in CI, stands in for it, and the planted drain-reset fault is caught by that check. The extracted element draws 241.0 fJ, because its switched wiring is about three times the estimate (doc/notes/element-extracted-energy.md). An evaluation whose held response bit changes costs more (235 fJ on the schematic), because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one.
 
@@ -69,43 +69,61 @@ oxide_safety is unmet at fast after four attempts and stands in `signoff/pending
 
 offset = systematic(V, T) + sum over devices of s_k(V, T) x dVth_k + s_side(V, T) x 150 mV x (age / 125 s)^0.45
 
-s_k and the systematic offset are fitted at the nine points (1.6, 1.8 and 1.95 V by -20, 25 and 85 C) and interpolated bilinearly between them. Each dVth_k is drawn from a fixed seed per device and element with the kit's Pelgrom coefficient over sqrt(W L mult), the same single threshold term that the kit's combined models draw. nf does not enter it, and the regular nfet_01v8 multiplies it by the kit's own size factor (2.35 for 1 um by 0.15 um), so its sigma is 20.4 mV at that size, not 8.7 mV. At each rising saen an element decides out = 1 if its offset plus a Gaussian noise draw is above zero, and its output is 0 while saen is low. capture copies out into the polarity latch. Each clock cycle with isolate, stress and rail_on high adds CLOCK_NS x 2^(30 - PRESCALE) to the age of the input device on the captured side. F(Vds) is taken as 1, its value at the design stress Vds of 2.65 V. The offset follows the element's sign convention: out is out1, and a positive offset leaves out1 high. A raised threshold on the in1 device does that, and its fitted sensitivity is +0.94 to +0.98 at every corner and point.
+age = sum over stress cycles of CLOCK_NS x 2^(30 - PRESCALE) x F(stress_vds_v)^(1/0.45), with F(Vds) = (Vds - 1 V) / 1.65 V
 
-The model reads its parameters from the file named by `+model_params=FILE` and stops with `$fatal` on a missing, short or garbled file. `+model_thresholds=FILE` replaces the draws by given shifts in mV, one element a line.
+s_k and the systematic offset are fitted at the nine points (1.6, 1.8 and 1.95 V by -20, 25 and 85 C) and interpolated bilinearly between them. Each dVth_k is drawn from a fixed seed per device and element with the kit's Pelgrom coefficient over sqrt(W L mult), the same single threshold term that the kit's combined models draw. nf does not enter it, and the regular nfet_01v8 multiplies it by the kit's own size factor (2.35 for 1 um by 0.15 um), so its sigma is 20.4 mV at that size, not 8.7 mV. At each rising saen an element decides out = 1 if its offset plus a Gaussian noise draw is above zero, and its output is 0 while saen is low. capture copies out into the polarity latch. Each clock cycle with isolate, stress and rail_on high ages the input device on the captured side. F is the aging model's stress drive (F(2.65 V) = 1, zero at 1 V and below), taken at the selected Vds that the bench reads from the transistors at the corner, so the shift after code 11 is 152.06 mV x F. The offset follows the element's sign convention: out is out1, and a positive offset leaves out1 high. A raised threshold on the in1 device does that, and its fitted sensitivity is +0.94 to +0.98 at every corner and point.
+
+The model reads its parameters from the file named by `+model_params=FILE` and stops with `$fatal` on a missing, short or garbled file. `+model_thresholds=FILE` replaces the draws by given shifts in mV, one element a line. `+seed_base=B` adds B to every device seed and to the noise seed, which draws another chip.
 
 | Entry | Values |
 |---|---|
-| hcipuf_column_model | format version, 1, on the first line |
+| hcipuf_column_model | format version on the first line, 2 for a fit (see below) |
 | vdd_points, temp_points | the three supplies (V) and temperatures (C), rising |
 | systematic_mv | nine offsets of the element without mismatch, supply-major |
-| noise_sigma_mv | input-referred noise sigma |
+| noise_sigma_mv | input-referred noise sigma of a firing |
+| stress_vds_v | Vds of the selected input device in stress (V), above 1 V; version 2 only |
 | captured_side | the input (1 or 2) whose device is stressed when the latch holds 1 |
 | noise_seed | seed of the noise draws |
 | devices | number of device lines |
 | device | name, kit type, W and L (um), mult, in1, in2 or -, seed, nine sensitivities |
 | end | last line |
 
-`make all` builds the error-rate harness (`model/hcipuf_model_harness.sv`) twice under build/model. It runs the real sequencer at PRESCALE 4 around the model, reinforces with code 11 (192 cycles, 128.85 s modelled), then makes 100 evaluations at each of the nine points. The golden response is the majority of the 100 at 1.8 V and 25 C after stress. The error rate at a point is the largest share of the 1600 bits that differ from golden in any one of its evaluations, and the figure is the worst of the nine points, as Bhargava and Mai define the error rate (section 5). A tie of 50 against 50 goes to 0.
+A version 2 file must give stress_vds_v. A version 1 file has no such line, and the model reads it at the design Vds of 2.65 V (F = 1). The logic bench's fixed file (`tests/cases/logic/column_params.txt`) is version 1.
 
-The model bench (`benches/model.tcl`) fits the model at the corner from the element in the netlist that signoff gives it, which is the extracted layout, and finds every kit MOS device there by its model. It runs 27 decks, two at a time:
+`make all` builds the error-rate harness (`model/hcipuf_model_harness.sv`) twice under build/model. It runs the real sequencer at PRESCALE 4 around the model, reinforces with code 11 (192 cycles, 128.85 s modelled), then makes 100 evaluations at each of the nine points. The golden response is the majority of the 100 at 1.8 V and 25 C after stress. The error rate at a point is the largest share of the 1600 bits that differ from golden in any one of its evaluations, and the figure is the worst of the nine points, as Bhargava and Mai define the error rate (section 5). A tie of 50 against 50 goes to 0. With `+golden_only` the harness reinforces and makes only the 100 evaluations at 1.8 V and 25 C, and prints the golden response (`golden_bits:`, element 0 first).
+
+The model bench (`benches/model.tcl`) fits the model at the corner from the element in the netlist that signoff gives it, which is the extracted layout, and finds every kit MOS device there by its model. It runs 28 decks, two at a time, and then the harness:
 
 1. At each of the nine points, the nominal element is balanced at its trip point by successive approximation (0.06 mV). One short firing per device, with that device's threshold raised by 1 mV, is read as out1 - out2 when the common mode falls through 0.9 VDD, and two input steps of 1 mV turn the reads into sensitivities.
 2. 16 mismatch instances (seeds 9101 to 9116) are searched to 0.06 mV at the corner's own supply and temperature, and their drawn delvto values are read back. The 16-element model replays them, and offset_error_mv is the largest difference.
-3. One firing with out high and one with out low, each followed by capture and a stress cycle, show which drain the select logic stresses (captured_side).
-4. The noise is an estimate from .noise at the metastable point, because ngspice has no periodic noise analysis and its devices are silent in transient. saen is held high with the inputs balanced, every finite noise term of the element's devices is summed (the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which shows as nan and is left out), and the input-referred density is integrated from 1 kHz to 1/(2 T), with T the time from saen to the read level. The input pair is in its linear region at that point, so the figure is several times what the integrating phase of a firing would give, which makes the unreinforced error rate pessimistic.
+3. One firing with out high and one with out low, each followed by capture and a stress cycle, show which drain the select logic stresses (captured_side). On the stress plateau (60 to 90 ns, rail up) the selected drain is read against the tail, and stress_vds_v is the mean of the two selected sides. The fixture's header is one sixteenth of the column's, so this Vds is that of a fully loaded column at the corner's supply and temperature.
+4. The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Every finite noise term of the element's own devices is summed (the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which shows as nan and is left out), and the input-referred density is integrated from 1 kHz to 1/(2 T), with T the time from saen to the read level. noise_sigma_mv is taken at the metastable point (saen high, inputs balanced), where the input pair is in its linear region, and is printed only. noise_firing_sigma_mv, which the model uses, is taken at the operating point of the integration phase: saen high with out1 and out2 held near VDD through 1 kohm each by a bench source, so the input pair is in saturation (doc/notes/model-noise-firing.md).
+5. The 1600-element harness runs reinforced and unreinforced. For the bit balance, nine more chips (seed bases 100000 to 900000) run with `+golden_only`, and the golden responses of the ten chips are cut into 100 words of 16 bits, as Bhargava and Mai do (section 5, "Uniqueness"). hamming_mean is the mean over all 45 pairs of the mean distance between word w of one chip and word w of the other, and hamming_pair_min and hamming_pair_max are the smallest and largest pair means. ones_pct_mean, ones_pct_min and ones_pct_max are the shares of ones of the ten golden responses, and golden_ones_pct that of the reinforced chip.
 
 | Figure (model fitted on the extracted element) | tt | slow | fast |
 |---|---|---|---|
 | error_rate_pct | 0 | 0 | 0 |
 | offset_error_mv | 1.301 | 0.679 | 1.344 |
-| error_rate_unreinforced_pct | 13.94 | 16.38 | 16.13 |
-| min_offset_over_sigma | 6.70 | 6.81 | 6.12 |
-| noise_sigma_mv (estimate) | 7.06 | 8.46 | 8.75 |
+| error_rate_unreinforced_pct | 4.13 | 3.81 | 4.19 |
+| stress_vds_v | 2.652 | 2.757 | 2.515 |
+| stress_f | 1.001 | 1.065 | 0.918 |
+| stress_shift_mv (code 11) | 152.2 | 161.9 | 139.6 |
+| noise_sigma_mv (estimate, metastable point) | 7.06 | 8.46 | 8.75 |
+| noise_firing_sigma_mv (estimate, integration phase, used) | 0.506 | 0.338 | 0.762 |
+| min_offset_mv (after stress, nine points) | 141.9 | 151.7 | 128.4 |
+| min_offset_over_sigma (pre-stress sigma) | 7.40 | 7.98 | 6.60 |
+| min_offset_over_noise_sigma | 20.1 | 17.9 | 14.7 |
+| min_offset_over_firing_sigma | 280 | 449 | 168 |
 | offset_sigma_mv (1600 drawn elements, 1.8 V, 25 C) | 19.17 | 19.00 | 19.45 |
 | systematic_mv (corner's own point) | 2.37 | 0.85 | 4.31 |
-| CPU time of the bench | 187 s | 205 s | 201 s |
+| golden_ones_pct | 53.44 | 52.19 | 54.88 |
+| ones_pct_mean (smallest, largest), ten chips | 54.73 (53.44, 55.94) | 53.88 (52.19, 55.06) | 55.98 (54.81, 57.63) |
+| hamming_mean (smallest, largest pair), of 16 | 7.90 (7.54, 8.26) | 7.91 (7.55, 8.27) | 7.87 (7.47, 8.26) |
+| CPU time of the bench | 129 s | 152 s | 145 s |
 
-Each column is one run of `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C`, and the CPU time is the user time that `time` gave for it. The CI run of 9dc552e gave the same figures at every corner. error_rate_unreinforced_pct, min_offset_over_sigma and noise_sigma_mv are printed beside the judged figures and gate nothing.
+Each column is one run of `signoff sim signoff/hcipuf.toml model --corner C --out build/model-new-C`, and the CPU time is the user time that `time` gave for it. Every figure but the first two is printed beside the judged figures and gates nothing. Bhargava and Mai measured 60.6 to 63.6% ones and pairwise means of 7.32 to 7.50 of 16 on three chips. The model's share of ones follows the systematic offset at 1.8 V and 25 C (about 0.12 of the sigma at tt). The element fixture reads a selected Vds 27 to 65 mV below the column bench's (2.695 to 2.712 V at tt, 2.784 to 2.791 V at slow and 2.557 to 2.580 V at fast, in Results), so its F is 2 to 4% lower than the column's and the modelled shift errs low.
+
+The smallest post-stress offset depends on the noise through the capture firing. An element whose capture firing goes against its noise-free sign has its winning device stressed and ends near 146 mV less its fresh offset. With the metastable estimate 184, 213 and 219 of the 1600 captures went that way at tt, slow and fast, and they set min_offset_mv (128.5, 129.3 and 119.0 mV). With the firing estimate 10, 15 and 15 do. These counts come from a one-off build of the harness that printed them, which is not committed. The unreinforced error rate falls from 13.9 to 16.4% to about 4%.
 
 The planted circuit fault aimed at the model (the polarity latch fed from the winning side) is a listed miss. The bench reads captured_side = 2 under it and the model stresses the winning device, but the golden response is formed after stress, so each element settles on the other bit with 66 mV or more to spare and error_rate_pct stays 0 at every corner (doc/notes/model-polarity-fault-miss.md).
 

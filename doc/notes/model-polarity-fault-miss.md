@@ -25,3 +25,7 @@ None. The model and the design stay as they are, because a fault that only shows
 ## Run
 
 The patch was applied to a detached `git worktree` of the branch at the commit that mends the noise draws, built with `make all`, checked with `signoff run signoff/hcisa_cell.toml --only drc,lvs` (both passed), and `signoff sim signoff/hcipuf.toml model --corner C --out build/model-C` was run there at tt, slow and fast. The clean figures come from the same command on the unpatched branch.
+
+## Run with the stress drive and the noise of a firing
+
+The model later took F from the selected Vds and its noise sigma from the integration phase (doc/notes/model-noise-firing.md). The patch was applied again to a detached worktree of that commit, built with `make all`, and `signoff sim signoff/hcipuf.toml model --corner tt --out build/model-fault-tt` was run there. It read captured_side = 2 and a selected Vds of 2.634 V (F = 0.990), and gave error_rate_pct = 0, min_offset_mv = 66.0, min_offset_over_sigma = 3.44 (7.40 on the clean design) and golden_ones_pct = 46.3 (53.4 clean), so the fault is still a miss. Slow and fast were not run again with the patch.

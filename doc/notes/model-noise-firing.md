@@ -2,7 +2,7 @@
 
 ## Problem
 
-The model's noise sigma came from .noise at a DC metastable point: saen held high, the inputs balanced and out1 and out2 left to settle at the same voltage. The input pair sits in its linear region there. At tt the in1 device carried 12 uA with a gm of 0.059 mS and a Vds of 34 mV (vdsat 0.17 V), so the input-referred density was set by an operating point that a firing never passes through. Integrated from 1 kHz to 1/(2 T) it gave 7.06, 8.46 and 8.75 mV at tt, slow and fast. The smallest post-stress offset over this figure is what the zero-error result rests on, and it also made about 12% of the model's capture firings go against the element's noise-free sign.
+The model's noise sigma came from .noise at a DC metastable point: saen held high, the inputs balanced and out1 and out2 left to settle at the same voltage. The input pair sits in its linear region there. At tt the in1 device carried 12 uA with a gm of 0.059 mS and a Vds of 34 mV (vdsat 0.17 V), so the input-referred density was set by an operating point that a firing never passes through. Integrated from 1 kHz to 1/(2 T) it gave 7.06, 8.46 and 8.75 mV at tt, slow and fast. The smallest post-stress offset over this figure is what the zero-error result rests on, and it also made 11 to 14% of the model's capture firings go against the element's noise-free sign (184, 213 and 219 of 1600, counted by a one-off build of the harness that is not committed).
 
 ## Estimate used
 

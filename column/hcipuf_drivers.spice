@@ -9,7 +9,52 @@ xsaen saen_in vss vss vdd vdd saen sky130_fd_sc_hd__buf_16
 
 * A buf_4 left 0.35 to 0.42 ns rising edges at the last element.
 xcapture capture_in vss vss vdd vdd capture sky130_fd_sc_hd__buf_8
-xisolate isolate_in vss vss vdd vdd isolate sky130_fd_sc_hd__buf_8
+
+* hold isolate until the rail is discharged
+* isolate_hold = isolate_in OR (isolate_hold AND rail_up AND power_good), so a
+* VDD sag, a clock glitch or an upset state bit that drops isolate_in in the
+* middle of a stress cannot open the stressed side's isolation onto a drain
+* near 2.7 V. It is a latch and not a plain OR with rail_up. An element in
+* normal mode has both switches off, so a rail that comes up there reaches no
+* drain, while forcing it isolated would turn on both switches to the rail
+* and both footers, a crowbar from VSTRESS with both drains raised.
+* power_good clears the latch as in the stress hold, and safe_h isolates the
+* elements by itself while VDD is low. Thick devices keep the kicks of the
+* isolate_in edge off thin gates, as in the stress hold.
+* In the normal sequence isolate falls four cycles after rail_on, when
+* rail_up is long low, so only the fall path needs to be fast. It runs through
+* isolate_p1 and isolate_p3, then isolate_n5.
+* isolate_p1, isolate_p3: 8 um, the fall path at 1.6 V, ss, -20 C
+xisolate_p1 isolate_b isolate_in isolate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xisolate_p3 isolate_mid rail_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* isolate_p2, isolate_p4: minimum thick width, on only while the hold is
+* already set or VDD is low
+xisolate_p2 isolate_mid isolate_drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisolate_p4 isolate_mid power_good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* isolate_n1: narrow, so isolate_b falls slowly and the rising edge, which
+* has a cycle to spare before select, kicks isolate_hold less
+xisolate_n1 isolate_b isolate_in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* isolate_n3, isolate_n4, isolate_n2: 1 um, a hold stack that only keeps a state
+xisolate_n3 isolate_b rail_up isolate_n3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisolate_n4 isolate_n3 power_good isolate_n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xisolate_n2 isolate_n2 isolate_drive vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* isolate_n5: 2 um for the fall path; isolate_p5 minimum, since a wider
+* PMOS coupled the fast isolate_b rise into isolate_hold
+xisolate_n5 isolate_drive isolate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisolate_p5 isolate_drive isolate_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Slow the isolate_b edges
+* About 20 fF, as on hold_b.
+xisolate_b_cap vss isolate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Filter the buf_8 input
+* The isolate_b edges still kicked isolate_drive 50 mV beyond the rails at ff,
+* across the thin input of the buf_8. About 7.7 kohm into 20 fF of thick gate
+* (some 150 ps) takes the kick to about 20 mV, and isolate_drive itself
+* touches only thick devices.
+xisolate_filter isolate_drive isolate_hold sky130_fd_pr__res_generic_po w=0.5 l=80
+xisolate_hold_cap vss isolate_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xisolate isolate_hold vss vss vdd vdd isolate sky130_fd_sc_hd__buf_8
 
 * hold stress until the rail is discharged
 * A reset or a loss of VDD clears rail_on and stress together. The gate

@@ -7,6 +7,7 @@ the faults they could show. A second reading of the plan added R9. The table
 keeps each failing case, its severity, the fix taken and the test or run that
 covers it. R10 to R18 come from a reading of the first landed column, its
 netlists and benches, and its column run at tt written out for one element.
+R22 comes from a reading of the column with its drawn element.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +202,21 @@ netlists and benches, and its column run at tt written out for one element.
        the isolated state with saen low reaches VDD no sooner than the
        isolation device conducts.
      - column bench, VDD current during stress printed.
+   * - R22
+     - isolate was not held. The drivers held stress while rail_up was high,
+       but isolate went from the sequencer through a buf_8 straight to the
+       elements. An isolate that falls with the rail up (VDD sagging between
+       the 1.2 V rail sense and the 1.6 V at which the sequencer is timed, a
+       clock glitch, an upset state bit) raises g on the stressed side with
+       d near 2.7 V, and x rises above 2 V under thin devices in every
+       element at once.
+     - high
+     - isolate is held at the elements by a thick-device latch in the
+       drivers, isolate_in OR (isolate_hold AND rail_up AND power_good), as
+       stress is held. It is a latch and not a plain OR, because forcing a
+       normal-mode element isolated with the rail up would turn on both
+       switches and both footers.
+     - upset bench at tt, slow and fast (upset_oxide row): isolate_in falls
+       in the middle of a stress, and the run fails unless the stressed
+       side's isolation gate rises after rail_up falls; the planted fault
+       isolate_hold_bypassed.

@@ -1,0 +1,51 @@
+# isolate could fall with the rail up
+
+## Problem
+
+The drivers held stress at the elements while the stress gate reported the rail up, but isolate went from the sequencer through a buf_8 straight to the 16 elements. The sequencer drops isolate only in the release step, four cycles after rail_on falls. A VDD sag between the rail sense (about 1.2 V) and the 1.6 V at which the sequencer is timed, a clock glitch or an upset state bit could still drop it with the rail up. The stressed side's isolation gate g then rises while its drain is near 2.7 V, and x rises under the thin latch devices of every element at once.
+
+## Fix
+
+The drivers hold isolate with a latch of thick devices, built as the stress hold is:
+
+isolate_hold = isolate_in OR (isolate_hold AND rail_up AND power_good)
+
+A plain OR with rail_up was not used. In the isolated state both switches are on towards vrail and both footers are on, so forcing an element isolated while the rail is up makes a crowbar from VSTRESS with both drains raised. An element in normal mode has both switches off, and a rail that comes up there reaches no drain. The latch holds isolate only if it was already high, as the stress hold does. power_good clears it while VDD is low, where safe_h isolates the elements by itself.
+
+## Delay in the normal sequence
+
+A first copy of the stress hold, with its 1 um devices and two 20 fF capacitors, delayed the falling isolate by 3.8 ns at tt and 6.7 ns at ss, 1.6 V, -20 C, against 0.3 and 0.4 ns for the plain buf_8. In the release step saen falls one cycle after isolate, so the isolation gates would have risen after saen fell. The fall path (isolate_p1, isolate_p3 and isolate_n5) was widened. Its faster isolate_b edge then kicked the buf_8 input 50 to 80 mV beyond the rails at ff. A narrow isolate_n1, a minimum isolate_p5 and a 7.7 kohm poly resistor into 20 fF of thick gate before the buf_8 brought that kick to about 20 mV.
+
+The figures below come from a hand run of the drivers alone, with the isolate input from a buf_2 through 50 ohm with 100 ps edges, rail_up low and the isolate line loaded by its pi section, 0.1 pF of element gates and its 0.3 pF MIM. The deck was not kept in the project.
+
+| Corner | Fall delay, hold | Fall delay, buf_8 alone | Rise delay, hold | Kick on the buf_8 input |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 1.20 ns | 0.30 ns | 2.93 ns | -17 and +26 mV |
+| ss, 1.6 V, -20 C | 1.90 ns | 0.43 ns | 4.78 ns | -41 and +30 mV |
+| ff, 1.95 V, 85 C | 0.95 ns | 0.25 ns | 2.36 ns | -9 and +21 mV |
+
+The rising edge has a whole cycle before stress rises in the select step, so it was left slow.
+
+With the hold in place, `signoff sim signoff/hcipuf.toml column --corner tt` (extracted element, 2 mismatch samples, 18.3 CPU minutes) still reinforced and read back 16 of 16 elements in both samples. The selected Vds was 2.688 to 2.711 V, the unselected Vds at most 10.5 mV, the smallest offset after stress 146.1 mV (7.38 pre-stress sigma), and the column drew 0.56 to 0.59 uA from VDD during stress.
+
+## Upset bench
+
+The upset bench (benches/upset.sp) fires the column with a 2 mV input difference, captures, isolates, selects and raises the rail, all from the bench's own sources through 50 ohm and kit buffers. Once the rail is up it drops isolate_in while stress_in and rail_on stay high. rail_on falls 40 ns later and stress_in 20 ns after that. The run ends 40 ns later, before saen would fall. It fails with no figure unless every element's selected drain lies within 2.4 to 2.9 V of its tail before the upset and its stressed side's isolation gate rises only after rail_up falls.
+
+Each column below is one run of `signoff sim signoff/hcipuf.toml upset --corner C` on the extracted element, and the CPU time is the user time that `time` gave for it.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| thin_oxide_max_v (whole run) | 1.890 V | 1.714 V | 2.011 V |
+| where | p1 against vdd, capture | rail_on against vdd, rail_on edge | p1 against vdd, capture |
+| stressed_x_max_v (from the upset on) | 10 mV | 20 mV | 10 mV |
+| latch_pair_max_v (from the upset on) | 1.826 V | 1.632 V | 1.971 V |
+| isolation_margin_ns | 5.18 | 7.49 | 4.30 |
+| selected Vds before the upset | 2.626 V | 2.743 V | 2.472 V |
+| CPU time | 56 s | 57 s | 48 s |
+
+At fast the figure misses 1.98 V at the capture write, 14.5 ns into the run and long before the upset. The polarity latch node p1 is kicked to -61 mV as it is written from 0 to 1, and the inner node of the capture buf_8 reaches 2.006 V beside it. From the upset on, the largest latch pair at fast is k1 against vss as isolation reopens (1.971 V). The row stands in signoff/pending for that reason.
+
+## Planted fault
+
+tests/faults/isolate_hold_bypassed.patch feeds the isolate buf_8 from isolate_in, past the latch. On a patched copy, `signoff sim signoff/hcipuf.toml upset --corner C` stops at every corner because the isolation gate rises 43.7 ns (tt), 49.0 ns (slow) and 42.5 ns (fast) before rail_up falls, so the row has no figure. The watch list's largest pair in those runs, which the bench does not print as a figure, was 1.890 V at tt (unchanged, the capture pair), 2.107 V at slow (d1 against vss at 470 ns, 6 ns after the upset) and 2.011 V at fast (unchanged). The stressed x reached 0.38, 0.70 and 0.27 V. With saen high the input device drains d through the tail as the switch closes, so x stays well below VDD in this bench. The order check, and not the oxide figure, is what catches the fault at tt and fast.

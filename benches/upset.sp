@@ -14,7 +14,9 @@ HCI PUF column, isolate dropped with the stress rail up
 * selects and raises the rail. isolate_in falls once the rail is up, while
 * stress_in and rail_on stay high. rail_on falls 40 ns later and stress_in
 * two cycles after it. The run ends once isolation has reopened and settled,
-* with saen still high.
+* with saen still high. The rail takes some 200 ns to rise, so isolate_in
+* falls 420 ns after rail_on, when every selected drain has reached the
+* stress window at each corner.
 .param fire=10n capture_on=14n capture_off=20n isolate_on=24n select=34n rail_rise=44n
 .param upset=464n rail_fall={upset+40n} stress_fall={rail_fall+20n} stop={stress_fall+40n}
 

@@ -28,6 +28,8 @@ The rising edge has a whole cycle before stress rises in the select step, so it 
 
 With the hold in place, `signoff sim signoff/hcipuf.toml column --corner tt` (extracted element, 2 mismatch samples, 18.3 CPU minutes) still reinforced and read back 16 of 16 elements in both samples. The selected Vds was 2.688 to 2.711 V, the unselected Vds at most 10.5 mV, the smallest offset after stress 146.1 mV (7.38 pre-stress sigma), and the column drew 0.56 to 0.59 uA from VDD during stress.
 
+With the regenerated watch list, `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63` (17.8 CPU minutes) gave thin_oxide_max_v = 2.048 V, the same out1 against set pair at 5.951 us as before the hold. The worst column pair was capture_in against vss at 2.016 V, so no pair of the new buf_8 input is above that. start_up was 0.388 uA an element and well_forward -0.0006 uA.
+
 ## Upset bench
 
 The upset bench (benches/upset.sp) fires the column with a 2 mV input difference, captures, isolates, selects and raises the rail, all from the bench's own sources through 50 ohm and kit buffers. Once the rail is up it drops isolate_in while stress_in and rail_on stay high. rail_on falls 40 ns later and stress_in 20 ns after that. The run ends 40 ns later, before saen would fall. It fails with no figure unless every element's selected drain lies within 2.4 to 2.9 V of its tail before the upset and its stressed side's isolation gate rises only after rail_up falls.

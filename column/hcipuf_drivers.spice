@@ -27,8 +27,8 @@ xcapture capture_in vss vss vdd vdd capture sky130_fd_sc_hd__buf_8
 * isolate_p1, isolate_p3: 8 um, the fall path at 1.6 V, ss, -20 C
 xisolate_p1 isolate_b isolate_in isolate_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xisolate_p3 isolate_mid rail_up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* isolate_p2, isolate_p4: minimum thick width, on only while the hold is
-* already set or VDD is low
+* isolate_p2, isolate_p4: minimum thick width, since they conduct only while
+* the hold is already clear or VDD is low and never carry the fall
 xisolate_p2 isolate_mid isolate_drive vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xisolate_p4 isolate_mid power_good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * isolate_n1: narrow, so isolate_b falls slowly and the rising edge, which
@@ -48,10 +48,11 @@ xisolate_p5 isolate_drive isolate_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0
 xisolate_b_cap vss isolate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Filter the buf_8 input
-* The isolate_b edges still kicked isolate_drive 50 mV beyond the rails at ff,
-* across the thin input of the buf_8. About 7.7 kohm into 20 fF of thick gate
-* (some 150 ps) takes the kick to about 20 mV, and isolate_drive itself
-* touches only thick devices.
+* With the wide fall path the isolate_b edges kicked the buf_8 input 50 mV
+* beyond the rails at ff, across its thin gate. About 7.7 kohm into 20 fF of
+* thick gate (some 150 ps), with the narrow isolate_n1 and the minimum
+* isolate_p5, brought the kick to about 20 mV. isolate_drive itself touches
+* only thick devices.
 xisolate_filter isolate_drive isolate_hold sky130_fd_pr__res_generic_po w=0.5 l=80
 xisolate_hold_cap vss isolate_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xisolate isolate_hold vss vss vdd vdd isolate sky130_fd_sc_hd__buf_8

@@ -101,6 +101,7 @@ cout15 out15 vss 2f
 
 * Event times for the measures
 .csparam upset={upset} rail_fall={rail_fall} stop={stop} vdd_level={vdd} vddh_level={vddh}
+.csparam record_from={upset-5n}
 
 * Nets for the event checks and the latch pairs
 .save v(xcol.rail_up) v(xcol.vrail) v(xcol.saen) v(xcol.isolate) v(vdd) v(vss) v(xcol.xe0.xcell.g1)
@@ -153,7 +154,11 @@ cout15 out15 vss 2f
 .control
 set num_threads=1
 set xtrtol=7
-tran 20p $&stop 0 0.5n
+* Record from 5 ns before the upset
+* The watch list then judges the upset and what follows it. The fire and
+* capture edges before it are the oxide bench's, which runs them in every
+* power-up order.
+tran 20p $&stop $&record_from 0.5n
 
 * Every reading starts from a value that no signal takes, because a measure
 * that finds nothing leaves the old value in place.
@@ -266,8 +271,7 @@ foreach e 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 
   * Read the latch's own pairs from the upset on
-  * N3, N4, P1, P2, the output and x resets, and the x keepers. The watch
-  * list covers the whole run, the fire and capture edges included.
+  * N3, N4, P1, P2, the output and x resets, and the x keepers.
   let out1 = missing
   let out2 = missing
   let x1 = missing

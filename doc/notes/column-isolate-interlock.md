@@ -34,19 +34,19 @@ With the regenerated watch list, `signoff sim signoff/hcipuf.toml oxide --corner
 
 The upset bench (benches/upset.sp) fires the column with a 2 mV input difference, captures, isolates, selects and raises the rail, all from the bench's own sources through 50 ohm and kit buffers. Once the rail is up it drops isolate_in while stress_in and rail_on stay high. rail_on falls 40 ns later and stress_in 20 ns after that. The run ends 40 ns later, before saen would fall. It fails with no figure unless every element's selected drain lies within 2.4 to 2.9 V of its tail before the upset and its stressed side's isolation gate rises only after rail_up falls.
 
-Each column below is one run of `signoff sim signoff/hcipuf.toml upset --corner C` on the extracted element, and the CPU time is the user time that `time` gave for it.
+The run is recorded from 5 ns before the upset, so the watch list judges the upset, the rail fall and the reopened isolation. The fire and capture edges before it are the oxide bench's, which runs them in every power-up order. Each column below is one run of `signoff sim signoff/hcipuf.toml upset --corner C` on the extracted element, and the CPU time is the user time that `time` gave for it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| thin_oxide_max_v (whole run) | 1.890 V | 1.714 V | 2.011 V |
-| where | p1 against vdd, capture | rail_on against vdd, rail_on edge | p1 against vdd, capture |
-| stressed_x_max_v (from the upset on) | 10 mV | 20 mV | 10 mV |
-| latch_pair_max_v (from the upset on) | 1.826 V | 1.632 V | 1.971 V |
+| thin_oxide_max_v (from 5 ns before the upset) | 1.872 V | 1.691 V | 1.982 V |
+| where | rail_on against vss | rail_on against vss | sel1 against vss, 511.5 ns |
+| stressed_x_max_v | 10 mV | 20 mV | 10 mV |
+| latch_pair_max_v | 1.826 V | 1.632 V | 1.971 V |
 | isolation_margin_ns | 5.18 | 7.49 | 4.30 |
 | selected Vds before the upset | 2.626 V | 2.743 V | 2.472 V |
-| CPU time | 56 s | 57 s | 48 s |
+| CPU time | 56 s | 57 s | 42 s |
 
-At fast the figure misses 1.98 V at the capture write, 14.5 ns into the run and long before the upset. The polarity latch node p1 is kicked to -61 mV as it is written from 0 to 1, and the inner node of the capture buf_8 reaches 2.006 V beside it. From the upset on, the largest latch pair at fast is k1 against vss as isolation reopens (1.971 V). The row stands in signoff/pending for that reason.
+rail_on is the output of the bench's own buf_2. At fast the figure misses 1.98 V by 2 mV. As the held isolate falls with rail_up, the select output sel1 of the stressed side is kicked 32 mV above the 1.95 V supply before it falls, in every element. The pair lies in the element's select logic, not in the hold, and the row stands in signoff/pending with the element's other pairs at fast. A first version of the bench judged the whole run, and at fast it gave 2.011 V at the capture write, 14.5 ns into the run (p1 against vdd, with the inner node of the capture buf_8 at 2.006 V beside it), which the oxide bench's capture edges cover.
 
 ## Planted fault
 

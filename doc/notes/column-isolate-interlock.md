@@ -44,7 +44,7 @@ The run is recorded from 5 ns before the upset, so the watch list judges the ups
 | latch_pair_max_v | 1.826 V | 1.632 V | 1.971 V |
 | isolation_margin_ns | 5.18 | 7.49 | 4.30 |
 | selected Vds before the upset | 2.626 V | 2.743 V | 2.472 V |
-| CPU time | 56 s | 57 s | 42 s |
+| CPU time | 56 s (first version) | 57 s (first version) | 42 s |
 
 rail_on is the output of the bench's own buf_2. At fast the figure misses 1.98 V by 2 mV. As the held isolate falls with rail_up, the select output sel1 of the stressed side is kicked 32 mV above the 1.95 V supply before it falls, in every element. The pair lies in the element's select logic, not in the hold, and the row stands in signoff/pending with the element's other pairs at fast. A first version of the bench judged the whole run, and at fast it gave 2.011 V at the capture write, 14.5 ns into the run (p1 against vdd, with the inner node of the capture buf_8 at 2.006 V beside it), which the oxide bench's capture edges cover.
 

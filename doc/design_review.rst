@@ -221,6 +221,17 @@ its benches and the column model fitted on it.
        in the middle of a stress, and the run fails unless the stressed
        side's isolation gate rises after rail_up falls; the planted fault
        isolate_hold_bypassed.
+   * - R25
+     - Stress is applied at 25 C, but the stress rows run at each corner's
+       own temperature, and ff draws more stress current at 25 C than at
+       85 C.
+     - low
+     - element_mc runs at ff, 1.95 V, 25 C and ss, 1.6 V, 25 C, each at
+       both ends of VDDH, as four crossings. The selected Vds is 2.530 to
+       2.551 V at ff and 2.735 to 2.740 V at ss, the unselected at most
+       17.0 mV.
+     - make crossings (stress_fast, stress_fast_vddh_low, stress_slow,
+       stress_slow_vddh_high), doc/crossings.md.
    * - R26
      - The model took F(Vds) = 1, while the selected Vds of the transistor
        benches gives F of about 0.95 at fast and 1.08 at slow, so the

@@ -5,7 +5,11 @@ HCI PUF column, reinforcement and read-back at PRESCALE 4
 .include "sequencer_cosim.spice"
 
 * Power the column
+* The sequencer's clock load and output buffers have a source of their own,
+* so that i(vvdd) is the column's current alone. The clock buffer switching at
+* 100 MHz drew about 0.53 uA, far more than the column in stress.
 vvdd vdd 0 {vdd}
+vvdd_logic vdd_logic 0 {vdd}
 vvddh vddh 0 {vddh}
 vvss vss 0 0
 
@@ -69,7 +73,7 @@ xseq clk rst_n power_good start eval code0 code1 code2 code3
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + saen capture isolate stress rail_on
 + resp0 resp1 resp2 resp3 resp4 resp5 resp6 resp7 resp8 resp9 resp10 resp11 resp12 resp13 resp14 resp15
-+ valid busy vdd vss hcipuf_sequencer_cosim
++ valid busy vdd_logic vss hcipuf_sequencer_cosim
 
 .csparam vhalf={vdd/2}
 .options klu

@@ -95,7 +95,7 @@ Edges of start or eval that arrive while a reinforcement or an evaluation is run
 
 ## Reset and loss of VDD
 
-A low rst_n, or VDD below the power clamp's trip, acts at once and without the clock. saen, capture, stress and rail_on fall, isolate rises, and busy, valid and response clear. The column drivers keep stress high at the elements until the stress gate reports the rail discharged, so an abort during a stress always ends in the isolated state with both drains grounded. After rst_n rises, isolate falls on the third rising clk edge and the column returns to normal mode. A start or eval held high through the release is not taken, so give a fresh rising edge. A reinforcement that a reset or a loss of VDD cut short is not resumed. A new start repeats it from a fresh fire and capture.
+A low rst_n, or VDD below the power clamp's trip, acts at once and without the clock. saen, capture, stress and rail_on fall, isolate rises, and busy, valid and response clear. The column drivers keep stress and isolate high at the elements until the stress gate reports the rail discharged, so an abort during a stress always ends in the isolated state with both drains grounded, and isolation reopens only once the rail is down. The isolate hold also covers an isolate that falls in the middle of a stress for any other reason (a VDD sag above the power clamp's trip, a clock glitch or an upset state bit), as long as the rail is up. After rst_n rises, isolate falls on the third rising clk edge and the column returns to normal mode. A start or eval held high through the release is not taken, so give a fresh rising edge. A reinforcement that a reset or a loss of VDD cut short is not resumed. A new start repeats it from a fresh fire and capture.
 
 ## Characteristics
 
@@ -105,6 +105,8 @@ Every figure below comes from one of these runs.
 |---|---|---|---|
 | CI | `.ci/run` on a clean clone of 9dc552e, which runs `make energy-schematic`, `signoff run signoff/hcipuf.toml` and `signoff run signoff/hcisa_cell.toml` | 9dc552e, the circuits, layout, sequencer and model of this release | SIGNOFF OPEN (hcipuf), SIGNOFF PASS (hcisa_cell) |
 | crossings | `make -j4 crossings` | f857e7b, the same circuits, with the column bench on its earlier 2 mV staircase | not a sign-off |
+| stress crossings | `make -j2 crossing-stress_fast crossing-stress_fast_vddh_low crossing-stress_slow crossing-stress_slow_vddh_high` | ac562f8 | not a sign-off |
+| bench runs | `signoff sim signoff/hcipuf.toml BENCH --corner C`, one bench at one corner | the commit named beside each figure, with the isolate hold, the model's stress drive and firing noise | not a sign-off |
 
 In the source column, "extracted" means the drawn element, extracted by Magic with its wiring capacitance, inside the schematic column (kit standard cells at transistor level, stress gate, power clamp, estimated column wire loads and junction areas). signoff's own tables label these rows "schematic", because the column around the element is not drawn. "Schematic" here is the element with its estimated wire loads, and "model" is the real-number column model in Verilator, fitted at each corner on the extracted element.
 
@@ -118,11 +120,12 @@ Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C
 | oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.902 and 1.902 V | 2.049 V (fast), unmet | extracted | CI |
 | start_up | at most 1 uA an element | 0.388 uA (fast) | 0.417 and 0.416 uA | 0.437 uA (slow) | extracted | CI |
 | well_forward | at most 1 uA an element | -0.00056 uA (fast) | -0.00029 and -0.00034 uA | -0.00013 uA (slow) | extracted | CI |
+| upset_oxide | at most 1.98 V | 1.691 V (slow) | 1.872 V | 1.982 V (fast), unmet | extracted | bench runs, 4b38411 |
 | error_rate | at most 0.1 % | 0 % | 0 % | 0 % | model | CI |
 | zero_errors (stretch) | 0 % | 0 % | 0 % | 0 %, met | model | CI |
 | model_agreement | at most 3 mV | 0.68 mV (slow) | 1.30 mV | 1.34 mV (fast) | model against extracted | CI |
 
-The column rows ran two mismatch samples at each corner. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward is the project's own row for the power sequence. It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH.
+The column rows ran two mismatch samples at each corner. The reinforcement is made at 25 C, while the corners run the stress at their own temperature. The stress crossings run element_mc at ff, 1.95 V, 25 C and at ss, 1.6 V, 25 C, each at both ends of VDDH, and give a selected Vds of 2.530 to 2.551 V (ff) and 2.735 to 2.740 V (ss), with the unselected Vds at most 17.0 mV. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward and upset_oxide are the project's own rows. upset_oxide drops isolate_in in the middle of a stress with the rail up and judges every thin-oxide pair from 5 ns before that upset to the end of the release. At fast it misses by 2 mV, on the select output of the stressed side as the held isolate falls, an element pair that stands open with oxide_safety. The stressed side's x stays within 20 mV, and its isolation gate rises 4.3 ns (fast) to 7.5 ns (slow) after the stress gate reports the rail down. It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH.
 
 Rows judged at one corner:
 
@@ -153,13 +156,13 @@ Rows of the sequencer, which no transistor corner bears on:
 
 Before reinforcement the offsets of 64 mismatch instances at tt spread with a sigma of 19.8 mV (element_mc, CI) around the element's systematic offset of 2.36 mV. The column bench reads each element's offset before stress from the first flip on a differential input staircase in 4 mV steps, so a reading is good to 2 mV. It then reinforces with code 11 and adds the modelled threshold shift.
 
-| Corner | Offset before | Threshold shift | Smallest offset after | VDD current of the column in stress |
-|---|---|---|---|---|
-| tt | -46 to 42 mV | 147.4 to 149.0 mV | 145.9 mV | 0.573 and 0.602 uA |
-| slow | -46 to 46 mV | 155.0 to 155.7 mV | 157.2 mV | 0.505 and 0.517 uA |
-| fast | -46 to 38 mV | 134.9 to 137.0 mV | 137.5 mV | 2.83 and 2.79 uA |
+| Corner | Offset before | Threshold shift | Smallest offset after |
+|---|---|---|---|
+| tt | -46 to 42 mV | 147.4 to 149.0 mV | 145.9 mV |
+| slow | -46 to 46 mV | 155.0 to 155.7 mV | 157.2 mV |
+| fast | -46 to 38 mV | 134.9 to 137.0 mV | 137.5 mV |
 
-Each line covers the two CI samples of 16 elements. At tt the smallest offset after stress is 7.4 times the pre-stress sigma. The shift is smaller at fast, because the selected Vds is lower there (2.56 to 2.58 V against about 2.70 V at tt), and the modelled age grows as F(Vds)^(1/0.45).
+Each line covers the two CI samples of 16 elements. The column itself draws 9.2 nA from VDD in stress at tt (bench run on 666e6ed, without mismatch), so no drain reset conducts back into VDD. The CI figures that earlier datasheets gave here (0.5 to 2.8 uA) included the bench's own clock buffer, which shared the column's supply (design note "Column bench: VDD current in stress held the clock buffer"). Only tt has been run without it so far. At tt the smallest offset after stress is 7.4 times the pre-stress sigma. The shift is smaller at fast, because the selected Vds is lower there (2.56 to 2.58 V against about 2.70 V at tt), and the modelled age grows as F(Vds)^(1/0.45).
 
 ![Offsets before and after reinforcement](datasheet_offsets.png)
 
@@ -169,31 +172,44 @@ The plot shows the 96 elements of the CI run's six column runs. It was drawn by 
 
 The model bench fits the real-number column model at each corner on the extracted element: the systematic offset and the sensitivity of the offset to the threshold of each of the element's 100 devices at the nine points, the captured side from a transistor firing, and the comparator noise. It then runs 1600 elements in Verilator behind the sequencer. It forms the golden response by the majority of 100 evaluations at 1.8 V and 25 C after a modelled stress of 128.8 s (code 11). The error rate at a point is the largest share of bits that differ from the golden response in any of that point's 100 evaluations, and the error_rate row takes the worst of the nine points. The same run without reinforcement shows what the reinforcement gains.
 
-Worst flipped bits of 1600 in any one evaluation (CI):
+The model's aging takes the selected Vds that the bench reads from a transistor stress cycle at the corner, through the aging model's stress drive F(Vds), and its comparator noise is the estimate for the integration phase of a firing (see Estimates).
+
+Worst flipped bits of 1600 in any one evaluation (bench runs on 9ef8c04, `signoff sim signoff/hcipuf.toml model --corner C`):
 
 | Point | tt | tt, not reinforced | slow | slow, not reinforced | fast | fast, not reinforced |
 |---|---|---|---|---|---|---|
-| 1.6 V, -20 C | 0 | 219 | 0 | 257 | 0 | 256 |
-| 1.6 V, 25 C | 0 | 217 | 0 | 262 | 0 | 258 |
-| 1.6 V, 85 C | 0 | 214 | 0 | 250 | 0 | 258 |
-| 1.8 V, -20 C | 0 | 215 | 0 | 251 | 0 | 253 |
-| 1.8 V, 25 C | 0 | 206 | 0 | 244 | 0 | 240 |
-| 1.8 V, 85 C | 0 | 223 | 0 | 256 | 0 | 256 |
-| 1.95 V, -20 C | 0 | 216 | 0 | 251 | 0 | 247 |
-| 1.95 V, 25 C | 0 | 208 | 0 | 250 | 0 | 247 |
-| 1.95 V, 85 C | 0 | 213 | 0 | 250 | 0 | 248 |
+| 1.6 V, -20 C | 0 | 66 | 0 | 61 | 0 | 67 |
+| 1.6 V, 25 C | 0 | 52 | 0 | 48 | 0 | 56 |
+| 1.6 V, 85 C | 0 | 30 | 0 | 31 | 0 | 42 |
+| 1.8 V, -20 C | 0 | 23 | 0 | 25 | 0 | 34 |
+| 1.8 V, 25 C | 0 | 18 | 0 | 18 | 0 | 24 |
+| 1.8 V, 85 C | 0 | 29 | 0 | 22 | 0 | 34 |
+| 1.95 V, -20 C | 0 | 30 | 0 | 30 | 0 | 30 |
+| 1.95 V, 25 C | 0 | 42 | 0 | 35 | 0 | 41 |
+| 1.95 V, 85 C | 0 | 52 | 0 | 46 | 0 | 53 |
 
-| Corner | error_rate | not reinforced (worst point) | smallest offset after stress | over the pre-stress sigma | noise sigma (estimate) | model_agreement |
-|---|---|---|---|---|---|---|
-| tt | 0 % | 13.94 % | 128.5 mV | 6.70 | 7.06 mV | 1.30 mV |
-| slow | 0 % | 16.38 % | 129.3 mV | 6.81 | 8.46 mV | 0.68 mV |
-| fast | 0 % | 16.13 % | 119.0 mV | 6.12 | 8.75 mV | 1.34 mV |
+| Corner | error_rate | not reinforced (worst point) | selected Vds, F, shift after code 11 | smallest offset after stress | over the pre-stress sigma | over the firing noise sigma | model_agreement |
+|---|---|---|---|---|---|---|---|
+| tt | 0 % | 4.13 % | 2.652 V, 1.001, 152.2 mV | 141.9 mV | 7.40 | 280 | 1.30 mV |
+| slow | 0 % | 3.81 % | 2.757 V, 1.065, 161.9 mV | 151.7 mV | 7.98 | 449 | 0.68 mV |
+| fast | 0 % | 4.19 % | 2.515 V, 0.918, 139.6 mV | 128.4 mV | 6.60 | 168 | 1.34 mV |
 
-Without reinforcement the errors are set mostly by the comparator noise, which the model takes from a pessimistic estimate (see Estimates), so they appear at 1.8 V and 25 C as much as at the other points. After reinforcement the smallest offset is about 14 noise sigma at every point.
+Without reinforcement the errors now follow the spread of the offsets across supply and temperature, so they are fewest at 1.8 V and 25 C, where the golden response is formed. The model's fixture reads a selected Vds 27 to 65 mV below the column bench's, so its shift errs low by 2 to 4 %.
+
+### Bit balance
+
+The same runs give the balance of the golden response at 1.8 V and 25 C after stress. Ten model chips, each with its own fixed seeds, are cut into 100 words of 16 bits, as Bhargava and Mai do (section 5), and every pair of chips is compared word by word. The figures are printed beside the judged ones and gate nothing.
+
+| Figure | tt | slow | fast | Bhargava and Mai, three chips |
+|---|---|---|---|---|
+| ones in the golden response, ten chips | 54.7 % (53.4 to 55.9 %) | 53.9 % (52.2 to 55.1 %) | 56.0 % (54.8 to 57.6 %) | 60.6, 63.6 and 61.4 % |
+| mean pairwise Hamming distance of 16-bit words | 7.90 (7.54 to 8.26) | 7.91 (7.55 to 8.27) | 7.87 (7.47 to 8.26) | 7.32, 7.36 and 7.50 |
+
+The share of ones follows the element's systematic offset (2.4 mV at tt, about 0.12 of the pre-stress sigma), which leans the response towards ones. An ideal response has 50 % ones and a mean distance of 8.
 
 ![Error rate at the nine points](datasheet_error_rate.png)
 
-The plot was drawn from the CI run's model folders by the same `make datasheet-plots` command.
+The plot was drawn from the CI run's model folders of 9dc552e by the same `make datasheet-plots` command, with the model's earlier noise estimate, and has not been redrawn.
 
 ## Decision time and energy
 
@@ -236,8 +252,8 @@ The devices come from the kit's generators and are placed and wired by hand, wit
 
 These parts of the characterisation are estimates, not simulated physics.
 
-- Comparator noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes an input-referred noise sigma from a .noise analysis at the DC metastable point (7.06 mV at tt, 8.46 mV at slow, 8.75 mV at fast). At that point the input pair is in its linear region, so the figure is pessimistic, and the terms of the fully-on thick NMOS, which the kit gives negative thermal noise, are left out.
-- Aging. Hot-carrier stress is not in the kit's models. The benches shift the threshold of each input device by dVth = 150 mV x (a / 125 s)^0.45, with the stress age a the integral of K x F(Vds)^(1/0.45) dt. F is 1 at 2.65 V and falls linearly to zero at 1 V, and K = 2^26 is the time acceleration of a bench at a PRESCALE of 4, applied while the rail is above 1 V. The model applies the same law with F = 1. The exponent and the form of F are assumptions, and the 150 mV at 125 s is the specification's design value. Every offset after stress and every error rate depends on this law, so measure the shift on silicon before you rely on a figure.
+- Comparator noise. ngspice has no periodic noise analysis and its devices are silent in transient, so the model's noise sigma is an estimate from .noise. It is taken at the operating point of the integration phase of a firing (saen high, out1 and out2 held near VDD through 1 kohm by a bench source, the input pair in saturation) and integrated from 1 kHz to 1/(2 T), with T the time from saen to the read level: 0.51 mV at tt, 0.34 mV at slow and 0.76 mV at fast. The earlier estimate at the DC metastable point, where the input pair is in its linear region, is still printed (7.06, 8.46 and 8.75 mV) but no longer used. The terms of the fully-on thick NMOS, which the kit gives negative thermal noise, are left out of both (design note "Comparator noise of a firing").
+- Aging. Hot-carrier stress is not in the kit's models. The benches shift the threshold of each input device by dVth = 150 mV x (a / 125 s)^0.45, with the stress age a the integral of K x F(Vds)^(1/0.45) dt. F is 1 at 2.65 V and falls linearly to zero at 1 V, and K = 2^26 is the time acceleration of a bench at a PRESCALE of 4, applied while the rail is above 1 V. The model applies the same law at the selected Vds that its bench reads at the corner. The exponent and the form of F are assumptions, and the 150 mV at 125 s is the specification's design value. Every offset after stress and every error rate depends on this law, so measure the shift on silicon before you rely on a figure.
 - Wire loads. The schematic element carries estimated wire loads of 0.5 to 2 fF a net, 23 fF in all, where the drawn element extracts 180.7 fF. The column lines are estimated as one pi section each (about 250 um of metal2, 100 ohm and 54 fF, with the rail on metal3 at 2.4 ohm and 60 fF). The stress gate, power clamp and drivers have no layout and are simulated from their schematics with junction areas on every device.
 
 ## Open items
@@ -249,6 +265,7 @@ These items stand in signoff/pending.
 | oxide_safety at fast | unmet after four attempts, 2.049 V at VDDH 2.97 V and 2.048 V at 3.63 V against 1.98 V |
 | energy | met on the schematic (177.6 fJ), over the limit on the drawn element (241.0 fJ), see above |
 | planted polarity-latch fault | not caught by error_rate, see below |
+| upset_oxide at fast | 1.982 V against 1.98 V, the select output of the stressed side as the held isolate falls |
 | energy at the fast_rc_high crossing | 297.4 fJ an element at ff, 1.95 V, 85 C with high passives, not mended |
 | oxide_safety at the fast_rc_high crossing | 2.049 and 2.048 V, the same peak as at the fast corner |
 

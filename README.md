@@ -48,6 +48,7 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.747 V (slow), 2.049 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.437 and 0.435 uA (slow), 0.390 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | extracted element |
+| upset_oxide | at most 1.98 V | 1.872 V (tt), 1.691 V (slow), 1.982 V (fast), unmet at fast | upset, `signoff sim` on 4b38411 | extracted element |
 | error_rate | at most 0.1% | 0% at tt, slow and fast | model, 1600 elements, 100 evaluations at nine points | model fitted on the extracted element |
 | zero_errors (stretch) | 0% | 0% at every corner | model, as above | model fitted on the extracted element |
 | model_agreement | at most 3 mV | 1.30 mV (tt), 0.68 mV (slow), 1.34 mV (fast) | model, 16 mismatch instances | model against the extracted element |
@@ -57,7 +58,7 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | setup_slack_fast, hold_slack_fast | at least 0 ns | 7.0372 ns, 0.1651 ns | flow | routed sequencer, fast Liberty alone |
 | route_violations | none | 0 | flow | routed sequencer |
 
-In the column runs at tt the smallest offset after stress is 145.9 mV, 7.4 times the pre-stress sigma, and the column draws 0.57 to 0.60 uA from VDD during stress. In the model the smallest offset after stress is 6.6 to 8.0 pre-stress sigma over the three corners, and without reinforcement 3.8 to 4.2 % of the bits flip at the worst point (the model bench's runs in Column model, not the CI run). The planted fault for the model (the polarity latch fed from the winning side) is a listed miss, for the reason in doc/notes/model-polarity-fault-miss.md. The planted rail_on fault is caught by the logic bench (logic_bench went from 0 to 43 failed checks on the patched copy).
+In the column runs at tt the smallest offset after stress is 145.9 mV, 7.4 times the pre-stress sigma, and the column alone draws 9.2 nA from VDD during stress (`signoff sim` on 666e6ed, without mismatch). The 0.57 to 0.60 uA that the CI run printed there held the bench's own clock buffer (doc/notes/column-vdd-current-clock.md). In the model the smallest offset after stress is 6.6 to 8.0 pre-stress sigma over the three corners, and without reinforcement 3.8 to 4.2 % of the bits flip at the worst point (the model bench's runs in Column model, not the CI run). The planted fault for the model (the polarity latch fed from the winning side) is a listed miss, for the reason in doc/notes/model-polarity-fault-miss.md. The planted rail_on fault is caught by the logic bench (logic_bench went from 0 to 43 failed checks on the patched copy).
 
 The specification states the energy row on the schematic. signoff judges every row of the column configuration on the drawn element, so `make energy-schematic`, which runs the energy bench on the schematic element in CI, stands in for it, and the planted drain-reset fault is caught by that check. The extracted element draws 241.0 fJ, because its switched wiring is about three times the estimate (doc/notes/element-extracted-energy.md). An evaluation whose held response bit changes costs more (235 fJ on the schematic), because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one.
 
@@ -195,7 +196,9 @@ The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, t
 
 ## Reinforcement sequence
 
-A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock. Stress to the elements falls only once the stress gate reports the rail discharged (rail_up low), so an abort by reset or by the loss of VDD reaches the isolated state with both drains grounded.
+A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock. Stress and isolate at the elements fall only once the stress gate reports the rail discharged (rail_up low), so an abort by reset or by the loss of VDD reaches the isolated state with both drains grounded, and an isolate that falls in the middle of a stress for any other reason (a VDD sag above the clamp's trip, a clock glitch, an upset state bit) cannot reopen isolation onto a stressed drain.
+
+The upset bench (`benches/upset.sp`) shows the isolate hold. It drives the column's controls from its own sources through 50 ohm and kit buffers, because the sequence is one that the sequencer never gives. The column fires, captures, isolates, selects and raises the rail, and isolate_in falls 420 ns into the stress with stress_in and rail_on still high. rail_on falls 40 ns later. The run fails without a figure unless every selected drain lies in the stress window before the upset and every stressed side's isolation gate rises only after rail_up falls. It records from 5 ns before the upset, so upset_oxide judges every thin-oxide pair of the upset and the release that follows, while the fire and capture edges before it are the oxide bench's. At fast the select output of the stressed side reaches 1.982 V against ground as the held isolate falls, so the row stands open there. The planted fault isolate_hold_bypassed (the isolate buffer fed from isolate_in) is caught at every corner, because the isolation gate then rises 42 to 49 ns before the rail is down.
 
 ## Sequencer logic and flow
 

@@ -26,12 +26,17 @@ energy-schematic:
 unit:
 	tclsh tests/run.tcl
 
+# Run at most four simulations at once
+# A simulation's CPU time grows with the number running beside it, because
+# they share caches and memory, and CI is held to its CPU time.
+SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # Run the shortest bench of each block at the crossings, outside CI

@@ -29,6 +29,19 @@ if {$log eq ""} {
     puts $handle ".end"
     close $handle
     set log [file join $folder run.log]
+
+    # Start ngspice as the kit asks
+    # The kit's initialisation selects the HSPICE compatibility that its
+    # models are written for and skips the model check. Without it the deck
+    # spent 40 s expanding the kit's binned device models.
+    set init [file join $folder spice]
+    file mkdir $init
+    set handle [open [file join $init .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ngbehavior=hsa"
+    puts $handle "set ng_nomodcheck"
+    close $handle
+    set ::env(SPICE_USERINIT_DIR) $init
     puts "energy_schematic: running $deck"
     if {[catch {exec ngspice -b $deck >& $log}]} {
         puts stderr "energy_schematic: ngspice failed, see $log"

@@ -221,6 +221,18 @@ its benches and the column model fitted on it.
        in the middle of a stress, and the run fails unless the stressed
        side's isolation gate rises after rail_up falls; the planted fault
        isolate_hold_bypassed.
+   * - R24
+     - The oxide bench checked that vrail reached the rail, not that any
+       drain did, so a shifter that failed to flip would have left its drain
+       low and the thin-oxide figure looking better.
+     - medium
+     - The bench reads every element's selected drain against its tail in
+       each of its three stress windows (phase 1, before the abort, before
+       the VDD loss), with the side taken from the polarity nets, and stops
+       without a figure unless each reads 2.4 to 2.9 V, the window of the
+       stress_vds_selected row. It prints the smallest and largest reading.
+     - oxide bench at every corner and both ends of VDDH;
+       tests/oxide/test_oxide_stress.tcl.
    * - R25
      - Stress is applied at 25 C, but the stress rows run at each corner's
        own temperature, and ff draws more stress current at 25 C than at

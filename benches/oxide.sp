@@ -15,26 +15,32 @@ HCI PUF column, oxide safety, start-up and well bias over three power-up orders
 
 * Timeline
 * Phase 1 raises VDDH, VSTRESS and then VDD, so that VDD passes the clamp's
-* trip with VSTRESS present. It runs a whole reinforcement (code 3) with its
+* trip with VSTRESS present. It runs a whole reinforcement (code 0) with its
 * release edge and one evaluation, and powers down. Phase 2 raises VDDH, VDD
 * and then VSTRESS, aborts a stress by reset, loses VDD in the next stress
 * with rst_n held high, brings VDD back and powers down. Phase 3 ramps VDD
 * with VDDH, adds VSTRESS and powers down with the sequencer in reset.
-* The abort and the VDD loss come 44 cycles after rail_on rises, when the
-* rail is up at every corner.
-.param cycle=10n
+* Three cycles into each stress the clock stops for rail_wait while the rail
+* rises, and the stress goes on when it resumes. The sequencer holds its state
+* and no column node sees the clock, so the wait stands for the idle cycles of
+* a longer stress code. The abort and the VDD loss come 1.5 cycles after the
+* clock resumes, 445 ns after rail_on rises, when the rail is up at every
+* corner.
+.param cycle=10n rail_wait=400n
 .param p1_vddh=0.1u p1_vstress={p1_vddh+ramp_vddh+gap} p1_vdd={p1_vstress+ramp_vstress+gap}
 .param burst_1={p1_vdd+ramp_vdd+gap} clock_1={burst_1+gap}
 .param release_1={clock_1+4.5*cycle} start_1={clock_1+20.5*cycle}
-.param eval_1={clock_1+110.5*cycle} reset_1={clock_1+120.5*cycle}
-.param down_1={clock_1+125*cycle}
+.param resume_1={clock_1+29*cycle+rail_wait}
+.param eval_1={resume_1+33.5*cycle} reset_1={resume_1+43.5*cycle} down_1={resume_1+48*cycle}
 .param p2_vddh={down_1+3*fall+3*gap}
 .param p2_vdd={p2_vddh+ramp_vddh+gap} p2_vstress={p2_vdd+ramp_vdd+gap}
 .param burst_2={p2_vstress+ramp_vstress+gap} clock_2={burst_2+gap}
-.param release_2={clock_2+4.5*cycle} start_2={clock_2+20.5*cycle}
-.param abort_2={clock_2+70.5*cycle} release_2b={clock_2+80.5*cycle} start_2b={clock_2+96.5*cycle}
-.param loss_2={clock_2+146.5*cycle} back_2={loss_2+300n}
-.param down_2={back_2+100n+60*cycle}
+.param release_2={clock_2+4.5*cycle} start_2={clock_2+12.5*cycle}
+.param resume_2={clock_2+21*cycle+rail_wait}
+.param abort_2={resume_2+1.5*cycle} release_2b={resume_2+7.5*cycle} start_2b={resume_2+15.5*cycle}
+.param resume_2b={resume_2+24*cycle+rail_wait}
+.param loss_2={resume_2b+1.5*cycle} back_2={loss_2+300n}
+.param down_2={back_2+100n+20*cycle}
 .param p3={down_2+3*fall+3*gap}
 .param p3_vstress={p3+ramp_vddh+gap} down_3={p3_vstress+ramp_vstress+gap}
 .param stop={down_3+3*fall+3*gap}
@@ -78,12 +84,16 @@ cin2 in2 vss 10p
 
 * Clock, 100 MHz
 * Three cycles after VDD comes up bring the cosimulated sequencer into its
-* reset state, which it otherwise reaches only at its first clock edge. The
-* clock of phase 2 runs on through the VDD loss and 60 cycles past its return.
+* reset state, which it otherwise reaches only at its first clock edge. Each
+* phase's clock stops for the rail wait of each stress. The clock of phase 2
+* runs on through the VDD loss and 20 cycles past its return.
 vclk_10 clk1 0 pulse(0 {vdd} {burst_1} 100p 100p 4.9n {cycle} 3)
-vclk_1 clk2 clk1 pulse(0 {vdd} {clock_1} 100p 100p 4.9n {cycle} 125)
-vclk_20 clk3 clk2 pulse(0 {vdd} {burst_2} 100p 100p 4.9n {cycle} 3)
-vclk_2 clk_force clk3 pulse(0 {vdd} {clock_2} 100p 100p 4.9n {cycle} 247)
+vclk_1 clk2 clk1 pulse(0 {vdd} {clock_1} 100p 100p 4.9n {cycle} 29)
+vclk_1b clk3 clk2 pulse(0 {vdd} {resume_1} 100p 100p 4.9n {cycle} 48)
+vclk_20 clk4 clk3 pulse(0 {vdd} {burst_2} 100p 100p 4.9n {cycle} 3)
+vclk_2 clk5 clk4 pulse(0 {vdd} {clock_2} 100p 100p 4.9n {cycle} 21)
+vclk_2b clk6 clk5 pulse(0 {vdd} {resume_2} 100p 100p 4.9n {cycle} 24)
+vclk_2c clk_force clk6 pulse(0 {vdd} {resume_2b} 100p 100p 4.9n {cycle} 62)
 rclk clk_force clk 50
 
 * Reset, start and evaluation
@@ -100,9 +110,9 @@ rstart start_force start 50
 veval eval_force 0 pwl(0 0 {eval_1} 0 {eval_1+0.1n} {vdd} {eval_1+100n} {vdd} {eval_1+100.1n} 0)
 reval eval_force eval 50
 
-* Stress code 3
-rcode0 vdd code0 1k
-rcode1 vdd code1 1k
+* Stress code 0
+rcode0 vss code0 1k
+rcode1 vss code1 1k
 rcode2 vss code2 1k
 rcode3 vss code3 1k
 
@@ -187,6 +197,24 @@ if rail_1 < 2.5 or rail_abort < 2.5 or rail_loss < 2.5
   echo "error: a stress did not reach the rail (phase 1 $&rail_1 V, abort $&rail_abort V, VDD loss $&rail_loss V)"
   quit 1
 end
+echo "stress: vrail at most $&rail_1 V in phase 1, $&rail_abort V before the abort, $&rail_loss V before the VDD loss"
+
+* Set the stress drain readings
+* Each stress window is read once with the rail up: 10 ns before the rail of
+* phase 1 falls through 1.4 V, and 1 ns before the abort and the VDD loss.
+* Every selected drain must sit in the window of the stress_vds_selected row.
+let rail_end_1 = missing
+meas tran rail_end_1 when v(xcol.vrail)=1.4 fall=1
+if rail_end_1 < 0
+  echo "error: the rail of phase 1 never fell"
+  quit 1
+end
+let stress_reads = vector(3)
+let stress_reads[0] = rail_end_1 - 10n
+let stress_reads[1] = before_abort
+let stress_reads[2] = before_loss
+let vds_floor = 2.4
+let vds_ceiling = 2.9
 
 * Check that the rail stays down once VDD returns with rst_n high
 * Without a power-on reset the sequencer resumes its stress within a cycle
@@ -361,6 +389,7 @@ echo "well: peak current into VDDH $&well_peak_ua uA an element, at $&well_peak_
 .endc
 
 .include "oxide_watch.sp"
+.include "oxide_stress.sp"
 
 .control
 echo "thin_oxide_max_v = $&thin_oxide_max_v"

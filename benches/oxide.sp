@@ -29,8 +29,8 @@ HCI PUF column, oxide safety, start-up and well bias over three power-up orders
 .param cycle=10n rail_wait=400n
 .param p1_vddh=0.1u p1_vstress={p1_vddh+ramp_vddh+gap} p1_vdd={p1_vstress+ramp_vstress+gap}
 .param burst_1={p1_vdd+ramp_vdd+gap} clock_1={burst_1+gap}
-.param release_1={clock_1+4.5*cycle} start_1={clock_1+20.5*cycle}
-.param resume_1={clock_1+29*cycle+rail_wait}
+.param release_1={clock_1+4.5*cycle} start_1={clock_1+12.5*cycle}
+.param resume_1={clock_1+21*cycle+rail_wait}
 .param eval_1={resume_1+33.5*cycle} reset_1={resume_1+43.5*cycle} down_1={resume_1+48*cycle}
 .param p2_vddh={down_1+3*fall+3*gap}
 .param p2_vdd={p2_vddh+ramp_vddh+gap} p2_vstress={p2_vdd+ramp_vdd+gap}
@@ -84,16 +84,19 @@ cin2 in2 vss 10p
 
 * Clock, 100 MHz
 * Three cycles after VDD comes up bring the cosimulated sequencer into its
-* reset state, which it otherwise reaches only at its first clock edge. Each
-* phase's clock stops for the rail wait of each stress. The clock of phase 2
-* runs on through the VDD loss and 20 cycles past its return.
+* reset state, which it otherwise reaches only at its first clock edge. The
+* clock stops for the rail wait of each stress. It also stops while VDD is
+* absent, from 100 ns after the VDD loss until VDD starts to return, because
+* power_good holds the sequencer in reset and the clock buffer is unpowered.
+* It then runs 20 cycles past the return.
 vclk_10 clk1 0 pulse(0 {vdd} {burst_1} 100p 100p 4.9n {cycle} 3)
-vclk_1 clk2 clk1 pulse(0 {vdd} {clock_1} 100p 100p 4.9n {cycle} 29)
+vclk_1 clk2 clk1 pulse(0 {vdd} {clock_1} 100p 100p 4.9n {cycle} 21)
 vclk_1b clk3 clk2 pulse(0 {vdd} {resume_1} 100p 100p 4.9n {cycle} 48)
 vclk_20 clk4 clk3 pulse(0 {vdd} {burst_2} 100p 100p 4.9n {cycle} 3)
 vclk_2 clk5 clk4 pulse(0 {vdd} {clock_2} 100p 100p 4.9n {cycle} 21)
 vclk_2b clk6 clk5 pulse(0 {vdd} {resume_2} 100p 100p 4.9n {cycle} 24)
-vclk_2c clk_force clk6 pulse(0 {vdd} {resume_2b} 100p 100p 4.9n {cycle} 62)
+vclk_2c clk7 clk6 pulse(0 {vdd} {resume_2b} 100p 100p 4.9n {cycle} 12)
+vclk_2d clk_force clk7 pulse(0 {vdd} {back_2} 100p 100p 4.9n {cycle} 30)
 rclk clk_force clk 50
 
 * Reset, start and evaluation

@@ -25,7 +25,9 @@ HCI PUF column, oxide safety, start-up and well bias over three power-up orders
 * and no column node sees the clock, so the wait stands for the idle cycles of
 * a longer stress code. The abort and the VDD loss come 1.5 cycles after the
 * clock resumes, 445 ns after rail_on rises, when the rail is up at every
-* corner.
+* corner. The evaluation waits 15.5 cycles after the reinforcement, because
+* the inputs recover from each firing with a time constant near 100 ns and
+* the evaluation's write sets the largest pair at tt.
 .param cycle=10n rail_wait=400n
 .param p1_vddh=0.1u p1_vstress={p1_vddh+ramp_vddh+gap} p1_vdd={p1_vstress+ramp_vstress+gap}
 .param burst_1={p1_vdd+ramp_vdd+gap} clock_1={burst_1+gap}

@@ -6,4 +6,4 @@ The bench now uses a 30 ns staircase step (three clock cycles, the shortest that
 
 Once the element was drawn, the extracted netlist made one sample take 14 to 16 minutes of CPU. A profile of the tt run showed two causes beside the clock. The sequencer's d_cosim makes ngspice lower its truncation tolerance (trtol) from 7 to 1 for the whole circuit, and the 61 staircase steps took two thirds of the analysis time, at about 70 time points a cycle against 40 in the stress. The bench now sets xtrtol to 7, the value of every bench without XSPICE devices, and runs the staircase in 4 mV steps (31 evaluations). `signoff sim signoff/hcipuf.toml column --corner tt` then took 9 minutes of CPU a sample, with the same figures as before to within the new step (function 16 and 16, selected Vds 2.695 to 2.712 V, unselected 9.9 mV, smallest offset after stress 150.1 mV). About 65 s of each run is ngspice's subcircuit and parameter expansion of the kit's devices, before any analysis.
 
-The oxide bench keeps trtol at 1. With xtrtol at 7 its tt run at VDDH 3.63 V took 14 instead of 18 minutes, but the largest thin-oxide pair read 1.8967 V instead of 1.9024 V (2.0460 against 2.0480 V at fast), because the coarser steps sample the peaks at the edges less closely (`signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=3.63`). A safety row is not traded for run time.
+The oxide bench keeps trtol at 1. With xtrtol at 7 its tt run at VDDH 3.63 V took 14 instead of 18 minutes, but the largest thin-oxide pair read 1.8967 V instead of 1.9024 V (2.0460 against 2.0480 V at fast), because the coarser steps sample the peaks at the edges less closely (`signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=3.63`). A safety row is not traded for run time. The oxide bench was later shortened without touching its tolerances, by stopping the clock while the stress rail rises and while VDD is absent and by shorter idle gaps. Its tt run at VDDH 3.63 V then took about 11 instead of 18 CPU minutes, with the largest pair 0.5 mV lower, as the note "Oxide bench: run time" records.

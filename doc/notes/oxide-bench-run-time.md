@@ -1,0 +1,86 @@
+# Oxide bench: run time
+
+The oxide bench runs the whole column, with the extracted element and the sequencer in d_cosim, through three power-up orders, a reinforcement, an abort, a VDD loss and three power-downs. CI runs it six times (tt, slow and fast at VDDH 2.97 and 3.63 V), so its run time sets about half of the CI budget. This note records where that time goes and what was changed to shorten it.
+
+## Where the time goes
+
+A run is a fixed cost per time point. The column is about 9900 equations, a Newton iteration costs 5 to 10 ms (most of it device evaluation), and ngspice needs about three iterations a point. What matters is therefore how many time points each part of the timeline takes.
+
+- Every clock edge is a breakpoint, after which the step restarts near a picosecond and doubles back up. An idle clocked cycle costs 40 to 65 points even where no column node moves.
+- While the rail rises, the VSTRESS force line (10 nH, 1 ohm) rings against the 3.6 pF of decoupling at the header near 840 MHz with a Q near 50. The rail rise costs about 4 points per ns with the clock stopped, and more with it running.
+- Each decision has a pace burst of 20 ps steps for 10 ns (about 500 points).
+- Supply ramps with no clock run at the largest step of 4 ns.
+- The watch list and the other readings after the run take about 4 s.
+
+The table gives the points, Newton iterations and seconds of each window at tt, VDDH 3.63 V. Before is the bench at commit 84cbfa7 (stress code 3, with the abort and the VDD loss 44.5 cycles into a stress). After is the bench of this change. Seconds are the time between stops as ngspice's `rusage` reports it. Points include the rejected ones. The whole-run seconds are the user CPU time that `/usr/bin/time` gave for each profile run; the first window has no stop before it and is left out of the per-window seconds. The machine ran three to six other simulations at the time, which moves the seconds by up to 30% between runs, so the points and iterations are the fairer comparison.
+
+| Window | Points before | Iterations before | s before | Points after | Iterations after | s after |
+|---|---|---|---|---|---|---|
+| VDDH and VSTRESS ramps of phase 1 | 1393 | 3117 | - | 1394 | 3118 | - |
+| VDD ramp | 353 | 1320 | 10 | 356 | 1544 | 17 |
+| Reset burst, release and idle cycles to the start | 1293 | 5224 | 33 | 897 | 3607 | 33 |
+| Reinforcement to the evaluation (firing, stress, release edge) | 7148 | 25347 | 164 | 4918 | 16061 | 162 |
+| Evaluation and reset | 2684 | 7481 | 52 | 2679 | 7511 | 68 |
+| Power-down of phase 1 | 793 | 2070 | 14 | 793 | 2070 | 17 |
+| Ramps of phase 2 | 1518 | 3609 | 27 | 1518 | 3609 | 34 |
+| Reset burst, release and idle cycles to the start | 1298 | 5213 | 34 | 898 | 3604 | 35 |
+| First stress to the abort | 4708 | 15703 | 89 | 2800 | 7605 | 59 |
+| Abort, release and idle cycles to the second start | 1701 | 6641 | 44 | 1176 | 4481 | 36 |
+| Second stress to the VDD loss | 4690 | 15608 | 102 | 2861 | 7962 | 68 |
+| VDD loss | 1265 | 4163 | 29 | 717 | 2544 | 18 |
+| VDD return and power-on reset check | 3626 | 14332 | 89 | 1640 | 6441 | 49 |
+| Power-down of phase 2 | 887 | 2464 | 19 | 877 | 2420 | 14 |
+| Phase 3 and its power-down | 2087 | 5046 | 37 | 2088 | 5053 | 37 |
+| Readings after the run | - | - | 3 | - | - | 3 |
+| Whole run (user CPU time) | 35444 | 117338 | 770 | 25612 | 77630 | 668 |
+
+To profile a window, copy the run folder that `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=3.63 --out DIR` leaves, add the event times as `.csparam` to its deck, and replace its `tran` line by a stop at each event, for example
+
+```
+let mark = start_1
+stop when time > $&mark
+tran 20p $&stop 0 4n
+rusage cputime tranpoints traniter
+delete all
+let mark = eval_1
+stop when time > $&mark
+resume
+rusage cputime tranpoints traniter
+```
+
+and run `ngspice -b run.sp` in that folder. The stops leave every figure as the unbroken run gives it (1.90194 V, 0.415522 uA and -0.000337892 uA at tt, VDDH 3.63 V, with either).
+
+## What was changed
+
+- Each stress runs stress code 0 (16 cycles), and the clock stops for 400 ns three cycles after rail_on rises. The sequencer holds its state and no column node sees the clock, so the stop stands for the idle stress cycles of code 3 while the rail rises. The abort and the VDD loss come 1.5 cycles after the clock resumes, which is 445 ns after rail_on as before, and the end of the phase 1 stress comes 560 ns after it.
+- The gaps from release to start are 8 cycles instead of 16. The gaps around the evaluation of phase 1 are kept, because the elements' inputs recover from each firing through the divider and 10 pF with a time constant near 100 ns: with 5.5 instead of 15.5 cycles from the end of the reinforcement to the evaluation, the largest pair at tt (vdd against the response latch's q at the evaluation) read 2 mV lower (1.9007 against 1.9027 V, in two profile runs whose decks had VDDH at 3.3 V).
+- After the abort, release comes 6 cycles later instead of 10.
+- The clock stops while VDD is absent, from 100 ns after the VDD loss until VDD starts to return, and the power-on reset check reads the 20 cycles after the return instead of 60.
+- The bench reads the selected drain of every element against its tail in each stress window (10 ns before the rail of phase 1 falls, and 1 ns before the abort and the VDD loss) and fails unless each reads 2.4 to 2.9 V, the window of the stress_vds_selected row. The side is taken from the polarity nets, so a shifter that fails to flip leaves its drain low and stops the run.
+
+A larger largest step where no clock runs was tried and left out. With 20 ns the average of the current into VDDH over the last 20 ns of a quiet interval found no point in its window and the run failed, and where one or two points fall in the window ngspice's average snaps to them and reads wrong. The quiet-interval readings need the 4 ns step.
+
+## Figures and CPU time
+
+Before is the figure of the bench at commit 84cbfa7. After is `signoff sim signoff/hcipuf.toml oxide --corner CORNER --at vddh=VDDH --out build/sim-oxide-E-CORNER-VDDH`, with the user CPU time that `time` gave for it. They ran on a shared 8-core machine with three to six other simulations, which moves the CPU time by up to 30%.
+
+| Run | thin_oxide_max_v | startup_vstress_ua | well_forward_ua | Selected Vds | CPU |
+|---|---|---|---|---|---|
+| tt, VDDH 3.63 V, before | 1.90241 V | 0.415522 | -0.000338 | not read | 1092 s |
+| tt, VDDH 3.63 V, after | 1.90194 V | 0.415522 | -0.000338 | 2.623 to 2.631 V | 685 s |
+| tt, VDDH 2.97 V, before | 1.902 V | 0.417 | at most -0.0001 | not read | about 1100 s |
+| tt, VDDH 2.97 V, after | 1.90154 V | 0.416589 | -0.000291 | 2.627 to 2.639 V | 496 s |
+| fast, VDDH 3.63 V, before | 2.048 V | 0.388 | at most -0.0001 | not read | about 1100 s |
+| fast, VDDH 3.63 V, after | 2.04817 V | 0.388453 | -0.000558 | 2.474 to 2.487 V | 616 s |
+| fast, VDDH 2.97 V, before | 2.049 V | 0.390 | at most -0.0001 | not read | about 1100 s |
+| fast, VDDH 2.97 V, after | 2.04938 V | 0.389618 | -0.000530 | 2.479 to 2.501 V | 620 s |
+| slow, VDDH 2.97 V, before | 1.746 V | 0.437 | at most -0.0001 | not read | about 1100 s |
+| slow, VDDH 2.97 V, after | 1.74627 V | 0.436448 | -0.000134 | 2.744 to 2.748 V | 625 s |
+
+The tt figure before comes from the same command on the bench before this change, run on the same circuit. The fast and slow figures before are those of the bench in the last CI run (the README's results), and their CPU time is the 18 to 19 minutes a run of that CI. The largest pair is the same node at the same event in each run: vdd against the response latch's q at the evaluation at tt, out1 against set in every element as saen falls at the end of the reinforcement at fast, and vdd against q at the firing of phase 2 at slow. At tt it reads 0.47 mV lower, at fast within 0.4 mV, and at slow the same.
+
+At fast every stress of the run selects side 1. The 2 mV input difference of the bench does not overcome the element's own offset there, so the sign change between stresses does not stress side 2 at fast, as it does at tt and slow.
+
+## Remaining
+
+The bench still takes about 8 to 11 CPU minutes a run, so six runs take about 60 CPU minutes instead of about 110, against the 45 minutes that 7 minutes a run would give. Most of what is left is the events themselves: each firing with its rail rise, the end of the stress and the release edge, the evaluation and the reset, the abort, the VDD loss and return, and the supply ramps. Each of these is judged by a row or read by the bench.

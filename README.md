@@ -192,7 +192,7 @@ VDDH and VSTRESS must each take at least 2 us from 0 V to full (about 1.8 V/us f
 
 The power clamp holds every element isolated, the stress header off and the rail discharged while VDD is below about 1.1 V. It also gives power_good to the sequencer, which stays in reset while power_good is low, so a loss of VDD during a stress ends the stress even when rst_n stays high. After VDD returns, a new reinforcement starts again from a fresh fire and capture.
 
-The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, then VSTRESS; VDDH, VDD, VSTRESS) and judges the current that flows back into VDDH at the end of each quiet interval, at most 1 uA an element. It prints the peak current and the largest forward bias of any junction beside it, unjudged.
+The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, then VSTRESS; VDDH, VDD, VSTRESS) and judges the current that flows back into VDDH at the end of each quiet interval, at most 1 uA an element. It prints the peak current and the largest forward bias of any junction beside it, unjudged. Each reinforcement in the bench runs stress code 0, and the clock stops for 400 ns while the rail rises, so the abort and the VDD loss still find the rail up 445 ns after rail_on at every corner (the sequencer holds its state, and no column node sees the clock). The bench stops without a figure unless every element's selected drain reads 2.4 to 2.9 V against its tail in each of its three stress windows. These changes took a run from about 18 to about 8 to 11 CPU minutes, with every figure within 0.5 mV of the longer bench (doc/notes/oxide-bench-run-time.md).
 
 ## Reinforcement sequence
 

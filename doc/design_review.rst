@@ -244,6 +244,20 @@ its benches and the column model fitted on it.
        17.0 mV.
      - make crossings (stress_fast, stress_fast_vddh_low, stress_slow,
        stress_slow_vddh_high), doc/crossings.md.
+   * - R27
+     - CI took 242 CPU minutes on 8 cores. A 2-core machine would need more
+       than CI's 120 minutes, and six oxide runs of about 19 CPU minutes
+       each were half of it.
+     - medium
+     - The oxide bench runs stress code 0 and stops its clock while the rail
+       rises and while VDD is absent, with the abort and the VDD loss still
+       445 ns after rail_on, and drops idle cycles the sequencer does not
+       need. A run takes 8 to 11 CPU minutes, every figure within 0.5 mV.
+       The sign-off runs on at most four cores, and .ci/run prints its wall
+       and CPU time. No row, corner, VDDH end or fault was eased.
+     - .ci/run's printed CPU time (136.1 CPU minutes up to the faults of
+       the column configuration on ecf6527);
+       doc/notes/oxide-bench-run-time.md.
    * - R26
      - The model took F(Vds) = 1, while the selected Vds of the transistor
        benches gives F of about 0.95 at fast and 1.08 at slow, so the

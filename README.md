@@ -158,7 +158,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`. On a clean clone of 9dc552e with an empty HOME it took 2067 s of wall time on 8 cores: the unit tests and `make energy-schematic` first, then 1499 s for the column configuration's spec check and 292 s for its three planted faults, then the element's configuration. Its last lines were `SIGNOFF OPEN` for the column, with every failing item on the pending list, and `SIGNOFF PASS` for the element. That is above the 30 minutes that CI aims at, chiefly because the six oxide runs take about 18 CPU minutes each (doc/notes/column-bench-run-time.md).
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off on at most four cores, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of ecf6527 with an empty HOME, on 8 cores shared with other simulations, the column configuration's spec check took 1723 s of wall time and its four planted faults 240 s, and the run had used 136.1 CPU minutes (8065 s user, 102 s system) and 2186 s of wall time when it stopped on the isolate fault's entry, before the element's configuration (the fault now stands in `signoff/pending`, because its row is open at fast). The shortened oxide bench brought the CPU time down from 242 minutes in the CI run of 84cbfa7 (doc/notes/oxide-bench-run-time.md). A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
 
 ## Column ports
 

@@ -266,6 +266,7 @@ These items stand in signoff/pending.
 | energy | met on the schematic (177.6 fJ), over the limit on the drawn element (241.0 fJ), see above |
 | planted polarity-latch fault | not caught by error_rate, see below |
 | upset_oxide at fast | 1.982 V against 1.98 V, the select output of the stressed side as the held isolate falls |
+| planted isolate-hold fault | not judged by signoff while upset_oxide is open at fast; the upset bench stops without a figure at every corner on the patched copy |
 | energy at the fast_rc_high crossing | 297.4 fJ an element at ff, 1.95 V, 85 C with high passives, not mended |
 | oxide_safety at the fast_rc_high crossing | 2.049 and 2.048 V, the same peak as at the fast corner |
 

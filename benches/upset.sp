@@ -480,7 +480,8 @@ echo "upset: isolation reopens $&margin_ns ns after rail_up falls at the earlies
 * Judge the order of release
 * With isolation open before the rail is discharged the run has no figure.
 if margin_min < 0
-  echo "error: the isolation gate of xe$&margin_element rose $&margin_ns ns before rail_up fell"
+  let lead_ns = -margin_ns
+  echo "error: the isolation gate of xe$&margin_element rose $&lead_ns ns before rail_up fell"
   quit 1
 end
 if thin_oxide_max_v < 0

@@ -55,7 +55,11 @@ xisolate_b_cap vss isolate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.1
 * only thick devices.
 xisolate_filter isolate_drive isolate_hold sky130_fd_pr__res_generic_po w=0.5 l=80
 xisolate_hold_cap vss isolate_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xisolate isolate_hold vss vss vdd vdd isolate sky130_fd_sc_hd__buf_8
+* A buf_2 and not a buf_8: isolate moves only with the mode, and the fast
+* fall of a buf_8 kicked the select output sel1 of the stressed side 32 mV
+* above VDD at ff (1.982 V against ground) as the held isolate fell with
+* rail_up. A buf_2 still turns the 16 elements in well under a cycle.
+xisolate isolate_hold vss vss vdd vdd isolate sky130_fd_sc_hd__buf_2
 
 * hold stress until the rail is discharged
 * A reset or a loss of VDD clears rail_on and stress together. The gate

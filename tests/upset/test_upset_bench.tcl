@@ -121,7 +121,7 @@ expect "latch_pair_max_v" [near [figure $output latch_pair_max_v] {1.8} 0.01] \
 end_case
 
 # Refuse a release in the wrong order or without its events
-expect_refused "gate rising 6 ns before rail_up falls" "the isolation gate of xe0 rose" {stub_gate_rise 500n}
+expect_refused "gate rising 6 ns before rail_up falls" "the isolation gate of xe0 rose 6 ns before" {stub_gate_rise 500n}
 expect_refused "gate never rising" "the isolation gate of xe0 never rises" {stub_gate_rise 900n}
 expect_refused "rail_up never falling" "no rail_up reading" {stub_rail_fall 900n}
 expect_refused "rail_up low before the upset" "rail_up is low before the upset" {stub_rail_rise 480n}

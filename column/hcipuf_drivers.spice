@@ -58,8 +58,18 @@ xisolate_hold_cap vss isolate_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 
 * A buf_2 and not a buf_8: isolate moves only with the mode, and the fast
 * fall of a buf_8 kicked the select output sel1 of the stressed side 32 mV
 * above VDD at ff (1.982 V against ground) as the held isolate fell with
-* rail_up. A buf_2 still turns the 16 elements in well under a cycle.
+* rail_up.
 xisolate isolate_hold vss vss vdd vdd isolate sky130_fd_sc_hd__buf_2
+
+* Hold the isolate line against the abort
+* About 200 fF of thick gate on the buffer's output. When a reset drops saen
+* in the middle of a stress, the elements kick the isolate line above VDD,
+* and a buf_2 alone holds it less well than the buf_8 did (2.022 against
+* 2.004 V at ff, 1.95 V). With the capacitor it reads 2.002 V. More would
+* slow the release: at ss, 1.6 V, -20 C the isolation gates rise 8.7 ns after
+* isolate_in falls, 1.6 ns before saen falls a cycle later (0.6 ns with
+* 500 fF).
+xisolate_line_cap vss isolate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * hold stress until the rail is discharged
 * A reset or a loss of VDD clears rail_on and stress together. The gate

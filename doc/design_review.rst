@@ -216,7 +216,11 @@ its benches and the column model fitted on it.
        drivers, isolate_in OR (isolate_hold AND rail_up AND power_good), as
        stress is held. It is a latch and not a plain OR, because forcing a
        normal-mode element isolated with the rail up would turn on both
-       switches and both footers.
+       switches and both footers. The latch drives isolate through a buf_2
+       with 200 fF of thick gate on the line, because the fall of a buf_8
+       kicked the select output of the stressed side to 1.982 V at fast as
+       the held isolate fell; the capacitor holds the line at an abort as
+       the buf_8 did.
      - upset bench at tt, slow and fast (upset_oxide row): isolate_in falls
        in the middle of a stress, and the run fails unless the stressed
        side's isolation gate rises after rail_up falls; the planted fault

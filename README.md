@@ -48,7 +48,7 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.747 V (slow), 2.049 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.437 and 0.435 uA (slow), 0.390 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | extracted element |
-| upset_oxide | at most 1.98 V | 1.872 V (tt), 1.691 V (slow), 1.982 V (fast), unmet at fast | upset, `signoff sim` on 4b38411 | extracted element |
+| upset_oxide | at most 1.98 V | 1.872 V (tt), 1.691 V (slow), 1.971 V (fast) | upset, `signoff sim` on 845f2a1 | extracted element |
 | error_rate | at most 0.1% | 0% at tt, slow and fast | model, 1600 elements, 100 evaluations at nine points | model fitted on the extracted element |
 | zero_errors (stretch) | 0% | 0% at every corner | model, as above | model fitted on the extracted element |
 | model_agreement | at most 3 mV | 1.30 mV (tt), 0.68 mV (slow), 1.34 mV (fast) | model, 16 mismatch instances | model against the extracted element |
@@ -126,7 +126,7 @@ Each column is one run of `signoff sim signoff/hcipuf.toml model --corner C --ou
 
 The smallest post-stress offset depends on the noise through the capture firing. An element whose capture firing goes against its noise-free sign has its winning device stressed and ends near 146 mV less its fresh offset. With the metastable estimate 184, 213 and 219 of the 1600 captures went that way at tt, slow and fast, and they set min_offset_mv (128.5, 129.3 and 119.0 mV). With the firing estimate 10, 15 and 15 do. These counts come from a one-off build of the harness that printed them, which is not committed. The unreinforced error rate falls from 13.9 to 16.4% to about 4%.
 
-The planted circuit fault aimed at the model (the polarity latch fed from the winning side) is a listed miss. The bench reads captured_side = 2 under it and the model stresses the winning device, but the golden response is formed after stress, so each element settles on the other bit with 66 mV or more to spare and error_rate_pct stays 0 at every corner (doc/notes/model-polarity-fault-miss.md).
+The planted circuit fault aimed at the model (the polarity latch fed from the winning side) is a listed miss. The bench reads captured_side = 2 under it and the model stresses the winning device, but the golden response is formed after stress, so each element settles on the other bit with 52.6 mV (fast) to 77.1 mV (slow) or more to spare and error_rate_pct stays 0 at every corner (doc/notes/model-polarity-fault-miss.md).
 
 ## Element layout
 
@@ -198,7 +198,7 @@ The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, t
 
 A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock. Stress and isolate at the elements fall only once the stress gate reports the rail discharged (rail_up low), so an abort by reset or by the loss of VDD reaches the isolated state with both drains grounded, and an isolate that falls in the middle of a stress for any other reason (a VDD sag above the clamp's trip, a clock glitch, an upset state bit) cannot reopen isolation onto a stressed drain.
 
-The upset bench (`benches/upset.sp`) shows the isolate hold. It drives the column's controls from its own sources through 50 ohm and kit buffers, because the sequence is one that the sequencer never gives. The column fires, captures, isolates, selects and raises the rail, and isolate_in falls 420 ns into the stress with stress_in and rail_on still high. rail_on falls 40 ns later. The run fails without a figure unless every selected drain lies in the stress window before the upset and every stressed side's isolation gate rises only after rail_up falls. It records from 5 ns before the upset, so upset_oxide judges every thin-oxide pair of the upset and the release that follows, while the fire and capture edges before it are the oxide bench's. At fast the select output of the stressed side reaches 1.982 V against ground as the held isolate falls, so the row stands open there. The planted fault isolate_hold_bypassed (the isolate buffer fed from isolate_in) is caught at every corner, because the isolation gate then rises 42 to 49 ns before the rail is down.
+The upset bench (`benches/upset.sp`) shows the isolate hold. It drives the column's controls from its own sources through 50 ohm and kit buffers, because the sequence is one that the sequencer never gives. The column fires, captures, isolates, selects and raises the rail, and isolate_in falls 420 ns into the stress with stress_in and rail_on still high. rail_on falls 40 ns later. The run fails without a figure unless every selected drain lies in the stress window before the upset and every stressed side's isolation gate rises only after rail_up falls. It records from 5 ns before the upset, so upset_oxide judges every thin-oxide pair of the upset and the release that follows, while the fire and capture edges before it are the oxide bench's. The latch drives isolate through a buf_2 with 200 fF of thick gate on the line: with a buf_8 the select output of the stressed side reached 1.982 V against ground at fast as the held isolate fell, and now the largest pair at fast is 1.971 V, the bench's own rail_on buffer (design note "isolate could fall with the rail up"). The planted fault isolate_hold_bypassed (the isolate buffer fed from isolate_in) stops the bench, because the isolation gate then rises 42 to 49 ns before the rail is down (43.7, 49.0 and 42.5 ns at tt, slow and fast with the buf_8, 41.5 ns at fast with the buf_2 and 200 fF).
 
 ## Sequencer logic and flow
 

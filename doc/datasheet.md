@@ -120,7 +120,7 @@ Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C
 | oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.902 and 1.902 V | 2.049 V (fast), unmet | extracted | CI |
 | start_up | at most 1 uA an element | 0.388 uA (fast) | 0.417 and 0.416 uA | 0.437 uA (slow) | extracted | CI |
 | well_forward | at most 1 uA an element | -0.00056 uA (fast) | -0.00029 and -0.00034 uA | -0.00013 uA (slow) | extracted | CI |
-| upset_oxide | at most 1.98 V | 1.691 V (slow) | 1.872 V | 1.982 V (fast), unmet | extracted | bench runs, 4b38411 |
+| upset_oxide | at most 1.98 V | 1.691 V (slow) | 1.872 V | 1.971 V (fast) | extracted | bench runs, 845f2a1 |
 | error_rate | at most 0.1 % | 0 % | 0 % | 0 % | model | CI |
 | zero_errors (stretch) | 0 % | 0 % | 0 % | 0 %, met | model | CI |
 | model_agreement | at most 3 mV | 0.68 mV (slow) | 1.30 mV | 1.34 mV (fast) | model against extracted | CI |
@@ -265,14 +265,12 @@ These items stand in signoff/pending.
 | oxide_safety at fast | unmet after four attempts, 2.049 V at VDDH 2.97 V and 2.048 V at 3.63 V against 1.98 V |
 | energy | met on the schematic (177.6 fJ), over the limit on the drawn element (241.0 fJ), see above |
 | planted polarity-latch fault | not caught by error_rate, see below |
-| upset_oxide at fast | 1.982 V against 1.98 V, the select output of the stressed side as the held isolate falls |
-| planted isolate-hold fault | not judged by signoff while upset_oxide is open at fast; the upset bench stops without a figure at every corner on the patched copy |
 | energy at the fast_rc_high crossing | 297.4 fJ an element at ff, 1.95 V, 85 C with high passives, not mended |
 | oxide_safety at the fast_rc_high crossing | 2.049 and 2.048 V, the same peak as at the fast corner |
 
 At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records the four attempts.
 
-The planted fault that feeds the polarity latch from the winning side makes the model stress the device that won, and the model bench reads this as captured side 2. The offsets still end about 66 mV or more from zero in the other direction, and the golden response is formed after the stress, so the error rate stays at 0 % (design note "Polarity latch fed from the winning side, missed by the error rate").
+The planted fault that feeds the polarity latch from the winning side makes the model stress the device that won, and the model bench reads this as captured side 2. The offsets still end 52.6 mV (fast) to 77.1 mV (slow) or more from zero in the other direction, and the golden response is formed after the stress, so the error rate stays at 0 % (design note "Polarity latch fed from the winning side, missed by the error rate").
 
 Two stretch rows gate nothing and are printed only. offset_sigma is missed at 19.8 mV and zero_errors is met.
 

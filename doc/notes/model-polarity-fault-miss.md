@@ -28,4 +28,18 @@ The patch was applied to a detached `git worktree` of the branch at the commit t
 
 ## Run with the stress drive and the noise of a firing
 
-The model later took F from the selected Vds and its noise sigma from the integration phase (doc/notes/model-noise-firing.md). The patch was applied again to a detached worktree of that commit, built with `make all`, and `signoff sim signoff/hcipuf.toml model --corner tt --out build/model-fault-tt` was run there. It read captured_side = 2 and a selected Vds of 2.634 V (F = 0.990), and gave error_rate_pct = 0, min_offset_mv = 66.0, min_offset_over_sigma = 3.44 (7.40 on the clean design) and golden_ones_pct = 46.3 (53.4 clean), so the fault is still a miss. Slow and fast were not run again with the patch.
+The model later took F from the selected Vds and its noise sigma from the integration phase (doc/notes/model-noise-firing.md). The patch was applied again to a detached worktree of that commit, built with `make all`, and `signoff sim signoff/hcipuf.toml model --corner tt --out build/model-fault-tt` was run there. It read captured_side = 2 and a selected Vds of 2.634 V (F = 0.990), and gave error_rate_pct = 0, min_offset_mv = 66.0, min_offset_over_sigma = 3.44 (7.40 on the clean design) and golden_ones_pct = 46.3 (53.4 clean), so the fault is still a miss.
+
+The patch was then applied to an export of commit cbe0508 (same element and model), built with `make layout build/lvs/hcisa_cell.spice all`, and `signoff sim signoff/hcipuf.toml model --corner C` was run there at tt, slow and fast. The clean figures are those of the README's model table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| captured_side, with the fault | 2 | 2 | 2 |
+| error_rate_pct, with the fault | 0 | 0 | 0 |
+| stress_vds_v and F, with the fault | 2.634 V, 0.990 | 2.744 V, 1.057 | 2.493 V, 0.905 |
+| smallest post-stress offset, clean design | 141.9 mV | 151.7 mV | 128.4 mV |
+| smallest post-stress offset, with the fault | 66.0 mV | 77.1 mV | 52.6 mV |
+| min_offset_over_sigma, clean design | 7.40 | 7.98 | 6.60 |
+| min_offset_over_sigma, with the fault | 3.44 | 4.06 | 2.70 |
+| min_offset_over_firing_sigma, with the fault | 128.4 | 225.1 | 67.5 |
+| golden_ones_pct, with the fault | 46.3 | 47.1 | 44.6 |

@@ -477,12 +477,12 @@ echo "upset: isolation reopens $&margin_ns ns after rail_up falls at the earlies
 
 .control
 
-* Judge the order of release
-* With isolation open before the rail is discharged the run has no figure.
+* Report the order of release
+* isolation_margin_ns is negative when isolation opened before the rail was
+* discharged, and the upset_isolation_order row judges it.
 if margin_min < 0
   let lead_ns = -margin_ns
-  echo "error: the isolation gate of xe$&margin_element rose $&lead_ns ns before rail_up fell"
-  quit 1
+  echo "upset: the isolation gate of xe$&margin_element rose $&lead_ns ns before rail_up fell"
 end
 if thin_oxide_max_v < 0
   echo "error: the watch list gave no figure"

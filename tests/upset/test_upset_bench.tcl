@@ -12,7 +12,7 @@ set upset_defaults {
     stub_other_gate 3.3 stub_x_time 515n stub_decoy 0 stub_kick_time 520n stub_watch 1.85
 }
 for {set e 0} {$e < 16} {incr e} {
-    lappend upset_defaults stub_peak$e 0.3 stub_kick$e 0
+    lappend upset_defaults stub_peak$e 0.3 stub_kick$e 0 stub_lag$e 0
 }
 
 # Run the upset deck on the stub column
@@ -120,8 +120,31 @@ expect "latch_pair_max_v" [near [figure $output latch_pair_max_v] {1.8} 0.01] \
     "is [figure $output latch_pair_max_v]"
 end_case
 
-# Refuse a release in the wrong order or without its events
-expect_refused "gate rising 6 ns before rail_up falls" "the isolation gate of xe0 rose 6 ns before" {stub_gate_rise 500n}
+# Check the earliest gate in both orders
+# The gates rise 9 ns after rail_up, but xe$early rises 3 ns sooner and xe$later
+# 1 ns sooner.
+foreach {name early later} {margin_rising 3 12 margin_falling 12 3} {
+    begin_case upset "isolation gates, xe$early 6 ns and xe$later 8 ns after rail_up"
+    lassign [run_case $name [list stub_gate_rise 515n stub_lag$early -3n stub_lag$later -1n]] code output
+    expect "exit code" [expr {$code == 0}] "is $code"
+    expect "isolation_margin_ns" [near [figure $output isolation_margin_ns] {6.0} 0.1] \
+        "is [figure $output isolation_margin_ns]"
+    expect "element of the earliest gate" [regexp "isolation reopens \\S+ ns after rail_up falls at the earliest \\(xe$early\\)" $output]
+    end_case
+}
+
+# Report a gate that rises before rail_up falls as a negative margin
+begin_case upset "gate rising 6 ns before rail_up falls"
+lassign [run_case gate_early {stub_gate_rise 500n}] code output
+expect "exit code" [expr {$code == 0}] "is $code"
+expect "isolation_margin_ns" [near [figure $output isolation_margin_ns] {-6.0} 0.1] \
+    "is [figure $output isolation_margin_ns]"
+expect "lead" [regexp {the isolation gate of xe0 rose 6 ns before rail_up fell} $output]
+expect "thin_oxide_max_v" [near [figure $output thin_oxide_max_v] {1.85} 1e-6] \
+    "is [figure $output thin_oxide_max_v]"
+end_case
+
+# Refuse a release without its events
 expect_refused "gate never rising" "the isolation gate of xe0 never rises" {stub_gate_rise 900n}
 expect_refused "rail_up never falling" "no rail_up reading" {stub_rail_fall 900n}
 expect_refused "rail_up low before the upset" "rail_up is low before the upset" {stub_rail_rise 480n}

@@ -221,10 +221,11 @@ its benches and the column model fitted on it.
        kicked the select output of the stressed side to 1.982 V at fast as
        the held isolate fell; the capacitor holds the line at an abort as
        the buf_8 did.
-     - upset bench at tt, slow and fast (upset_oxide row): isolate_in falls
-       in the middle of a stress, and the run fails unless the stressed
-       side's isolation gate rises after rail_up falls; the planted fault
-       isolate_hold_bypassed.
+     - upset bench at tt, slow and fast (upset_oxide and
+       upset_isolation_order rows): isolate_in falls in the middle of a
+       stress, and the stressed side's isolation gate must rise after
+       rail_up falls; the planted fault isolate_hold_bypassed fails
+       upset_isolation_order.
    * - R24
      - The oxide bench checked that vrail reached the rail, not that any
        drain did, so a shifter that failed to flip would have left its drain

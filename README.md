@@ -48,7 +48,8 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.747 V (slow), 2.049 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.437 and 0.435 uA (slow), 0.390 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V | extracted element |
 | well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | extracted element |
-| upset_oxide | at most 1.98 V | 1.872 V (tt), 1.691 V (slow), 1.971 V (fast) | upset, `signoff sim` on 845f2a1 | extracted element |
+| upset_oxide | at most 1.98 V | 1.872 V (tt), 1.691 V (slow), 1.971 V (fast) | upset, `signoff sim` on 845f2a1 |
+| upset_isolation_order (project row) | at least 0 ns | 6.52 ns (tt), 9.57 ns (slow), 5.26 ns (fast) | upset, `signoff sim` on 845f2a1 | extracted element |
 | error_rate | at most 0.1% | 0% at tt, slow and fast | model, 1600 elements, 100 evaluations at nine points | model fitted on the extracted element |
 | zero_errors (stretch) | 0% | 0% at every corner | model, as above | model fitted on the extracted element |
 | model_agreement | at most 3 mV | 1.30 mV (tt), 0.68 mV (slow), 1.34 mV (fast) | model, 16 mismatch instances | model against the extracted element |
@@ -158,7 +159,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off on at most four cores, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of ecf6527 with an empty HOME, on 8 cores shared with other simulations, the column configuration's spec check took 1723 s of wall time and its four planted faults 240 s, and the run had used 136.1 CPU minutes (8065 s user, 102 s system) and 2186 s of wall time when it stopped on the isolate fault's entry, before the element's configuration (the fault now stands in `signoff/pending`, because its row is open at fast). The shortened oxide bench brought the CPU time down from 242 minutes in the CI run of 84cbfa7 (doc/notes/oxide-bench-run-time.md). A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off on at most four cores, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of ecf6527 with an empty HOME, on 8 cores shared with other simulations, the column configuration's spec check took 1723 s of wall time and its four planted faults 240 s, and the run had used 136.1 CPU minutes (8065 s user, 102 s system) and 2186 s of wall time when it stopped on the isolate fault's entry, before the element's configuration (the fault now stands in `signoff/pending`, because its row is open at fast). The shortened oxide bench brought the CPU time down from 242 minutes in the CI run of 84cbfa7 (doc/notes/oxide-bench-run-time.md). A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds. On a later, slower machine of the same kind the CI of c2246da used 231.6 CPU minutes and 3795 s of wall time, over the budget, because every bench ran about one and a half times slower there (design note "CI over its CPU budget on a slower machine").
 
 ## Column ports
 
@@ -198,7 +199,7 @@ The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, t
 
 A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock. Stress and isolate at the elements fall only once the stress gate reports the rail discharged (rail_up low), so an abort by reset or by the loss of VDD reaches the isolated state with both drains grounded, and an isolate that falls in the middle of a stress for any other reason (a VDD sag above the clamp's trip, a clock glitch, an upset state bit) cannot reopen isolation onto a stressed drain.
 
-The upset bench (`benches/upset.sp`) shows the isolate hold. It drives the column's controls from its own sources through 50 ohm and kit buffers, because the sequence is one that the sequencer never gives. The column fires, captures, isolates, selects and raises the rail, and isolate_in falls 420 ns into the stress with stress_in and rail_on still high. rail_on falls 40 ns later. The run fails without a figure unless every selected drain lies in the stress window before the upset and every stressed side's isolation gate rises only after rail_up falls. It records from 5 ns before the upset, so upset_oxide judges every thin-oxide pair of the upset and the release that follows, while the fire and capture edges before it are the oxide bench's. The latch drives isolate through a buf_2 with 200 fF of thick gate on the line: with a buf_8 the select output of the stressed side reached 1.982 V against ground at fast as the held isolate fell, and now the largest pair at fast is 1.971 V, the bench's own rail_on buffer (design note "isolate could fall with the rail up"). The planted fault isolate_hold_bypassed (the isolate buffer fed from isolate_in) stops the bench, because the isolation gate then rises 42 to 49 ns before the rail is down (43.7, 49.0 and 42.5 ns at tt, slow and fast with the buf_8, 41.5 ns at fast with the buf_2 and 200 fF).
+The upset bench (`benches/upset.sp`) shows the isolate hold. It drives the column's controls from its own sources through 50 ohm and kit buffers, because the sequence is one that the sequencer never gives. The column fires, captures, isolates, selects and raises the rail, and isolate_in falls 420 ns into the stress with stress_in and rail_on still high. rail_on falls 40 ns later. The run fails without a figure unless every selected drain lies in the stress window before the upset. The upset_isolation_order row judges the time from rail_up falling to the earliest stressed isolation gate rising (at least 0 ns), which the bench prints negative when a gate rose first. It records from 5 ns before the upset, so upset_oxide judges every thin-oxide pair of the upset and the release that follows, while the fire and capture edges before it are the oxide bench's. The latch drives isolate through a buf_2 with 200 fF of thick gate on the line: with a buf_8 the select output of the stressed side reached 1.982 V against ground at fast as the held isolate fell, and now the largest pair at fast is 1.971 V, the bench's own rail_on buffer (design note "isolate could fall with the rail up"). The planted fault isolate_hold_bypassed (the isolate buffer fed from isolate_in) fails upset_isolation_order, because the isolation gate then rises 42 to 49 ns before the rail is down (43.7, 49.0 and 42.5 ns at tt, slow and fast with the buf_8; -42.3 ns at tt and -41.5 ns at fast with the buf_2 and 200 fF).
 
 ## Sequencer logic and flow
 

@@ -121,6 +121,7 @@ Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C
 | start_up | at most 1 uA an element | 0.388 uA (fast) | 0.417 and 0.416 uA | 0.437 uA (slow) | extracted | CI |
 | well_forward | at most 1 uA an element | -0.00056 uA (fast) | -0.00029 and -0.00034 uA | -0.00013 uA (slow) | extracted | CI |
 | upset_oxide | at most 1.98 V | 1.691 V (slow) | 1.872 V | 1.971 V (fast) | extracted | bench runs, 845f2a1 |
+| upset_isolation_order | at least 0 ns | 5.26 ns (fast) | 6.52 ns | 9.57 ns (slow) | extracted | bench runs, 845f2a1 |
 | error_rate | at most 0.1 % | 0 % | 0 % | 0 % | model | CI |
 | zero_errors (stretch) | 0 % | 0 % | 0 % | 0 %, met | model | CI |
 | model_agreement | at most 3 mV | 0.68 mV (slow) | 1.30 mV | 1.34 mV (fast) | model against extracted | CI |

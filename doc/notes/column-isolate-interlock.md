@@ -32,7 +32,7 @@ With the regenerated watch list, `signoff sim signoff/hcipuf.toml oxide --corner
 
 ## Upset bench
 
-The upset bench (benches/upset.sp) fires the column with a 2 mV input difference, captures, isolates, selects and raises the rail, all from the bench's own sources through 50 ohm and kit buffers. Once the rail is up it drops isolate_in while stress_in and rail_on stay high. rail_on falls 40 ns later and stress_in 20 ns after that. The run ends 40 ns later, before saen would fall. It fails with no figure unless every element's selected drain lies within 2.4 to 2.9 V of its tail before the upset and its stressed side's isolation gate rises only after rail_up falls.
+The upset bench (benches/upset.sp) fires the column with a 2 mV input difference, captures, isolates, selects and raises the rail, all from the bench's own sources through 50 ohm and kit buffers. Once the rail is up it drops isolate_in while stress_in and rail_on stay high. rail_on falls 40 ns later and stress_in 20 ns after that. The run ends 40 ns later, before saen would fall. It fails with no figure unless every element's selected drain lies within 2.4 to 2.9 V of its tail before the upset. It prints isolation_margin_ns, the time from rail_up falling to the earliest stressed isolation gate rising, negative when a gate rose first, and the project row upset_isolation_order holds it at 0 ns or more. A first version stopped without a figure on a negative margin instead, but signoff counts a fault as caught only when a passing item turns into a failing one, and a run without a value is not that.
 
 The run is recorded from 5 ns before the upset, so the watch list judges the upset, the rail fall and the reopened isolation. The fire and capture edges before it are the oxide bench's, which runs them in every power-up order. Each column below is one run of `signoff sim signoff/hcipuf.toml upset --corner C` on the extracted element, and the CPU time is the user time that `time` gave for it.
 
@@ -87,4 +87,4 @@ The table below gives the runs of commit 845f2a1 (buf_2 and 200 fF), each `signo
 
 ## Planted fault
 
-tests/faults/isolate_hold_bypassed.patch feeds the isolate buffer from isolate_in, past the latch. With the buf_8, on a patched copy, `signoff sim signoff/hcipuf.toml upset --corner C` stops at every corner because the isolation gate rises 43.7 ns (tt), 49.0 ns (slow) and 42.5 ns (fast) before rail_up falls, so the row has no figure. The watch list's largest pair in those runs, which the bench does not print as a figure, was 1.890 V at tt (unchanged, the capture pair), 2.107 V at slow (d1 against vss at 470 ns, 6 ns after the upset) and 2.011 V at fast (unchanged). The stressed x reached 0.38, 0.70 and 0.27 V. With saen high the input device drains d through the tail as the switch closes, so x stays well below VDD in this bench. The order check, and not the oxide figure, is what catches the fault at tt and fast. With the buf_2, the same command on a patched copy of e281ee3 at fast stopped because the isolation gate rose 41.9 ns before rail_up fell, and on a patched copy of 845f2a1 (with the 200 fF) 41.5 ns before; tt and slow were not run again with the patch.
+tests/faults/isolate_hold_bypassed.patch feeds the isolate buffer from isolate_in, past the latch. With the buf_8, on a patched copy, `signoff sim signoff/hcipuf.toml upset --corner C` stops at every corner because the isolation gate rises 43.7 ns (tt), 49.0 ns (slow) and 42.5 ns (fast) before rail_up falls, so the row has no figure. The watch list's largest pair in those runs, which the bench does not print as a figure, was 1.890 V at tt (unchanged, the capture pair), 2.107 V at slow (d1 against vss at 470 ns, 6 ns after the upset) and 2.011 V at fast (unchanged). The stressed x reached 0.38, 0.70 and 0.27 V. With saen high the input device drains d through the tail as the switch closes, so x stays well below VDD in this bench. The order check, and not the oxide figure, is what catches the fault at tt and fast. With the buf_2, the same command on a patched copy of e281ee3 at fast stopped because the isolation gate rose 41.9 ns before rail_up fell, and on a patched copy of 845f2a1 (with the 200 fF) 41.5 ns before. With the margin judged as a row, the same command on a patched copy of the commit that adds the row gave upset_isolation_order -42.3 ns at tt (missed) and upset_oxide 1.872 V; slow and fast were not run again with the patch.

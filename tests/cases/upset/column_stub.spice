@@ -53,9 +53,9 @@ xcell vddh vss hcisa_cell peak={peak} kick={kick} lag={lag}
 
 * Element stub
 * Side stub_side is stressed from stub_select until its gate rises at
-* stub_gate_rise plus the element's lag. The other gate stays at stub_other_gate. The stressed x
-* peaks at peak, the other x at stub_decoy, both at stub_x_time, and out1
-* dips to -kick at stub_kick_time.
+* stub_gate_rise plus the element's lag. The other gate stays at
+* stub_other_gate. The stressed x peaks at peak, the other x at stub_decoy,
+* both at stub_x_time, and out1 dips to -kick at stub_kick_time.
 .subckt hcisa_cell vddh vss peak=0 kick=0 lag=0
 .param s1={2 - stub_side} s2={stub_side - 1} rise={stub_gate_rise + lag}
 vg1 g1 vss pwl(0 {stub_vddh} {stub_select} {stub_vddh} {stub_select+1n} {s2*stub_other_gate} {rise} {s2*stub_other_gate} {rise+1n} {stub_vddh})

@@ -26,10 +26,12 @@ energy-schematic:
 unit:
 	tclsh tests/run.tcl
 
-# Run at most four simulations at once
+# Run at most two simulations at once
 # A simulation's CPU time grows with the number running beside it, because
-# they share caches and memory, and CI is held to its CPU time.
-SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# they share caches and memory, and CI is held to its CPU time. The same
+# column deck took 11% more CPU four at once than alone on 8 cores. A 2-core
+# machine runs two at once in any case.
+SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 
 signoff:
 	@echo "Open items (signoff/pending):"

@@ -41,7 +41,12 @@ cin1 in1 0 10p
 cin2 in2 0 10p
 
 * Drive the clock at 100 MHz
-vclk clk_force 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* The clock stops for 176 cycles after the edge at 1125 ns, three cycles into
+* the stress, and resumes with the edge at 2895 ns. The sequencer holds its
+* state and no column node sees the clock, so the stop stands for the idle
+* cycles of a longer stress code at far fewer time points.
+vclk_run1 clk_run1 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n 113)
+vclk_run2 clk_force clk_run1 pulse(0 {vdd} 2895n 100p 100p 4.9n 10n)
 rclk clk_force clk 50
 
 * Release reset at 40 ns
@@ -59,11 +64,13 @@ reval eval_force eval 50
 vstart start_force 0 pwl(0 0 1052n 0 1052.1n {vdd} 1062n {vdd} 1062.1n 0)
 rstart start_force start 50
 
-* Set stress code 11, 12 x 2^4 cycles or 129 s modelled
-rcode0 code0 vdd 1k
-rcode1 code1 vdd 1k
+* Set stress code 0
+* Its 16 cycles and the clock stop make the 1920 ns of code 11 (12 x 2^4
+* cycles), or 129 s modelled.
+rcode0 code0 vss 1k
+rcode1 code1 vss 1k
 rcode2 code2 vss 1k
-rcode3 code3 vdd 1k
+rcode3 code3 vss 1k
 
 * Place the column and the sequencer
 xcol in1 in2 saen capture isolate stress rail_on power_good
@@ -76,7 +83,13 @@ xseq clk rst_n power_good start eval code0 code1 code2 code3
 + valid busy vdd_logic vss hcipuf_sequencer_cosim
 
 .csparam vhalf={vdd/2}
-.options klu
+
+* Skip unchanged devices
+* bypass reuses a device's last evaluation while its terminal voltages move
+* by less than the tolerances, and saves a quarter of the run. The rows read
+* the same with it, and a staircase reading at a step's edge can move by one
+* step (design note "Column bench: run time").
+.options klu bypass=1
 
 .control
 set num_threads=1

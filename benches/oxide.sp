@@ -137,6 +137,28 @@ vpace_c2 pace8 pace7 sin(0 0.1 {pace_freq} {start_2b+4n+pace_span} 0 180)
 rpace pace8 pace_rc 100
 cpace pace_rc 0 10f
 
+* Mark the quiet readings
+* Where no clock runs the step grows to 20 ns. A breakpoint at each end of
+* the last 20 ns before such an edge of the well reading restarts the step
+* there, so that each average has several points in its window. Where the
+* clock runs its edges keep the step short.
+vmark_quiet mark_quiet 0 pwl(0 0 {p1_vstress-22n} 0 {p1_vstress-2n} 0 {p1_vdd-22n} 0 {p1_vdd-2n} 0
++ {burst_1-22n} 0 {burst_1-2n} 0 {down_1+fall+gap-22n} 0 {down_1+fall+gap-2n} 0
++ {down_1+2*fall+2*gap-22n} 0 {down_1+2*fall+2*gap-2n} 0 {p2_vdd-22n} 0 {p2_vdd-2n} 0
++ {p2_vstress-22n} 0 {p2_vstress-2n} 0 {burst_2-22n} 0 {burst_2-2n} 0 {back_2-22n} 0 {back_2-2n} 0
++ {down_2+fall+gap-22n} 0 {down_2+fall+gap-2n} 0
++ {down_2+2*fall+2*gap-22n} 0 {down_2+2*fall+2*gap-2n} 0 {p3_vstress-22n} 0 {p3_vstress-2n} 0
++ {down_3-22n} 0 {down_3-2n} 0 {down_3+fall+gap-22n} 0 {down_3+fall+gap-2n} 0
++ {down_3+2*fall+2*gap-22n} 0 {down_3+2*fall+2*gap-2n} 0)
+rmark_quiet mark_quiet 0 1k
+
+* Mark the VSTRESS ramps
+* A breakpoint 1 ns before each VSTRESS ramp keeps the step short as the ramp
+* starts, so that the first ringing of the force line, which sets the
+* start-up peak, is read alike in every power-up order.
+vmark_vstress mark_vstress 0 pwl(0 0 {p1_vstress-1n} 0 {p2_vstress-1n} 0 {p3_vstress-1n} 0)
+rmark_vstress mark_vstress 0 1k
+
 * Column and sequencer
 xcol in1 in2 saen_in capture_in isolate_in stress_in rail_on power_good
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
@@ -182,7 +204,7 @@ xseq clk rst_n power_good start eval code0 code1 code2 code3
 
 .control
 set num_threads=1
-tran 20p $&stop 0 4n
+tran 20p $&stop 0 20n
 
 * Every reading starts from a value that no signal takes, because a measure
 * that finds nothing leaves the old value in place.

@@ -256,13 +256,15 @@ its benches and the column model fitted on it.
      - medium
      - The oxide bench runs stress code 0 and stops its clock while the rail
        rises and while VDD is absent, with the abort and the VDD loss still
-       445 ns after rail_on, and drops idle cycles the sequencer does not
-       need. A run takes 8 to 11 CPU minutes, every figure within 0.5 mV.
-       The sign-off runs on at most four cores, and .ci/run prints its wall
-       and CPU time. No row, corner, VDDH end or fault was eased.
-     - .ci/run's printed CPU time (136.1 CPU minutes up to the faults of
-       the column configuration on ecf6527);
-       doc/notes/oxide-bench-run-time.md.
+       445 ns after rail_on, drops idle cycles the sequencer does not need,
+       and lets its step grow to 20 ns where no clock runs, with breakpoints
+       at its quiet readings and before each VSTRESS ramp. The column bench
+       stops its clock for 176 of the 192 stress cycles of code 11 (code 0
+       and the stop give the same stress) and sets bypass. The sign-off runs
+       two simulations at once, and .ci/run prints its wall and CPU time.
+       No row, corner, VDDH end or fault was eased.
+     - .ci/run's printed CPU time; doc/notes/ci-cpu-time.md,
+       doc/notes/oxide-bench-run-time.md, doc/notes/column-bench-run-time.md.
    * - R26
      - The model took F(Vds) = 1, while the selected Vds of the transistor
        benches gives F of about 0.95 at fast and 1.08 at slow, so the

@@ -159,7 +159,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off on at most four cores, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of ecf6527 with an empty HOME, on 8 cores shared with other simulations, the column configuration's spec check took 1723 s of wall time and its four planted faults 240 s, and the run had used 136.1 CPU minutes (8065 s user, 102 s system) and 2186 s of wall time when it stopped on the isolate fault's entry, before the element's configuration (the fault now stands in `signoff/pending`, because its row is open at fast). The shortened oxide bench brought the CPU time down from 242 minutes in the CI run of 84cbfa7 (doc/notes/oxide-bench-run-time.md). A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds. On a later, slower machine of the same kind the CI of c2246da used 231.6 CPU minutes and 3795 s of wall time, over the budget, because every bench ran about one and a half times slower there (design note "CI over its CPU budget on a slower machine").
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off with at most two simulations at once, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of c2246da, on an 8-core machine on which other simulations also ran, CI used 231.6 CPU minutes and 3795 s of wall time. The column bench now stops its clock through most of the stress, the oxide bench takes longer steps where no clock runs, and the sign-off runs two simulations at once instead of four (design note "CI over its CPU budget on a slower machine"). A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
 
 ## Column ports
 
@@ -193,7 +193,7 @@ VDDH and VSTRESS must each take at least 2 us from 0 V to full (about 1.8 V/us f
 
 The power clamp holds every element isolated, the stress header off and the rail discharged while VDD is below about 1.1 V. It also gives power_good to the sequencer, which stays in reset while power_good is low, so a loss of VDD during a stress ends the stress even when rst_n stays high. After VDD returns, a new reinforcement starts again from a fresh fire and capture.
 
-The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, then VSTRESS; VDDH, VDD, VSTRESS) and judges the current that flows back into VDDH at the end of each quiet interval, at most 1 uA an element. It prints the peak current and the largest forward bias of any junction beside it, unjudged. Each reinforcement in the bench runs stress code 0, and the clock stops for 400 ns while the rail rises, so the abort and the VDD loss still find the rail up 445 ns after rail_on at every corner (the sequencer holds its state, and no column node sees the clock). The bench stops without a figure unless every element's selected drain reads 2.4 to 2.9 V against its tail in each of its three stress windows. These changes took a run from about 18 to about 8 to 11 CPU minutes, with every figure within 0.5 mV of the longer bench (doc/notes/oxide-bench-run-time.md).
+The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, then VSTRESS; VDDH, VDD, VSTRESS) and judges the current that flows back into VDDH at the end of each quiet interval, at most 1 uA an element. It prints the peak current and the largest forward bias of any junction beside it, unjudged. Each reinforcement in the bench runs stress code 0, and the clock stops for 400 ns while the rail rises, so the abort and the VDD loss still find the rail up 445 ns after rail_on at every corner (the sequencer holds its state, and no column node sees the clock). The bench stops without a figure unless every element's selected drain reads 2.4 to 2.9 V against its tail in each of its three stress windows. Where no clock runs the step may grow to 20 ns, and breakpoints at each quiet reading window and just before each VSTRESS ramp keep the well and start-up readings resolved. These changes took a run from about 18 to about 12 CPU minutes on the slower machine, with the largest pair within 0.5 mV of the longer bench (doc/notes/oxide-bench-run-time.md).
 
 ## Reinforcement sequence
 

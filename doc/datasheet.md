@@ -85,7 +85,7 @@ The stress length below is for the sequencer's PRESCALE of 30, which is its defa
 | 6 | 75.2 s | 14 | 161.1 s |
 | 7 | 85.9 s | 15 | 171.8 s |
 
-Use code 11. It is the shortest stress above the 125 s at which the aging model gives its design shift of 150 mV, and it is the code that the column bench runs.
+Use code 11. It is the shortest stress above the 125 s at which the aging model gives its design shift of 150 mV. The column bench gives the column the same 1920 ns of stress as code 11 at PRESCALE 4, as code 0 with the clock stopped for 176 cycles in the middle of the stress, which the sequencer rides out in its stress state.
 
 ## Evaluation
 
@@ -155,7 +155,7 @@ Rows of the sequencer, which no transistor corner bears on:
 
 ## Offsets before and after reinforcement
 
-Before reinforcement the offsets of 64 mismatch instances at tt spread with a sigma of 19.8 mV (element_mc, CI) around the element's systematic offset of 2.36 mV. The column bench reads each element's offset before stress from the first flip on a differential input staircase in 4 mV steps, so a reading is good to 2 mV. It then reinforces with code 11 and adds the modelled threshold shift.
+Before reinforcement the offsets of 64 mismatch instances at tt spread with a sigma of 19.8 mV (element_mc, CI) around the element's systematic offset of 2.36 mV. The column bench reads each element's offset before stress from the first flip on a differential input staircase in 4 mV steps, so a reading is good to 2 mV. It then reinforces with the stress of code 11 and adds the modelled threshold shift.
 
 | Corner | Offset before | Threshold shift | Smallest offset after |
 |---|---|---|---|

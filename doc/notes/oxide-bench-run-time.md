@@ -58,7 +58,20 @@ and run `ngspice -b run.sp` in that folder. The stops leave every figure as the 
 - The clock stops while VDD is absent, from 100 ns after the VDD loss until VDD starts to return, and the power-on reset check reads the 20 cycles after the return instead of 60.
 - The bench reads the selected drain of every element against its tail in each stress window (10 ns before the rail of phase 1 falls, and 1 ns before the abort and the VDD loss) and fails unless each reads 2.4 to 2.9 V, the window of the stress_vds_selected row. The side is taken from the polarity nets, so a shifter that fails to flip leaves its drain low and stops the run.
 
-A larger largest step where no clock runs was tried and left out. With 20 ns the average of the current into VDDH over the last 20 ns of a quiet interval found no point in its window and the run failed, and where one or two points fall in the window ngspice's average snaps to them and reads wrong. The quiet-interval readings need the 4 ns step.
+A larger largest step where no clock runs was first tried and left out. With 20 ns the average of the current into VDDH over the last 20 ns of a quiet interval found no point in its window and the run failed, and where one or two points fall in the window ngspice's average snaps to them and reads wrong.
+
+## Larger step between clocked stretches
+
+The bench now runs with a largest step of 20 ns, and a source of zero volts with a corner at each end of every quiet reading window where no clock runs (15 windows) puts a breakpoint there. After a breakpoint ngspice restarts the step at a tenth of the gap to the next one, so each window holds several points. Where the clock runs, its edges keep the step short and no marker is needed. A second such source sets a breakpoint 1 ns before each VSTRESS ramp. With the 20 ns step alone, the step that reached a ramp's corner was longer and the first ringing of the force line after it, which sets the start-up peak, read 0.3% lower. With the marker the three power-up orders read the same peak (6.6502 uA at tt, 6.2252 uA at fast, VDDH 2.97 V), inside the spread that the 4 ns step gave over the three orders (6.6420 to 6.6654 uA at tt, 6.2212 to 6.2339 uA at fast).
+
+| Run (VDDH 2.97 V) | thin_oxide_max_v | startup_vstress_ua | well_forward_ua |
+|---|---|---|---|
+| tt, 4 ns step | 1.90142 V | 0.416589 | -0.000289224 |
+| tt, 20 ns step and markers | 1.90143 V | 0.415638 | -0.000289055 |
+| fast, 4 ns step | 2.04988 V | 0.389618 | -0.000635024 |
+| fast, 20 ns step and markers | 2.04994 V | 0.389075 | -0.000610047 |
+
+The largest pair is the same node at the same time in each pair of runs. The 4 ns runs are `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97` on commit 762d130 and the fast run of the CI of c2246da, the same circuit. Copies of the two tt run folders, run side by side with `rusage` after the transient, took 25899 time points, 79716 Newton iterations and 674 s of user CPU with the 4 ns step, and 22328 points, 70725 iterations and 609 s with the 20 ns step and markers. The copies ran without the HSPICE compatibility mode that signoff sets for the kit, which makes a run slower and leaves its figures the same.
 
 ## Figures and CPU time
 

@@ -140,12 +140,14 @@ cpace pace_rc 0 10f
 * Mark the quiet readings
 * Where no clock runs the step grows to 20 ns. A breakpoint at each end of
 * the last 20 ns before such an edge of the well reading restarts the step
-* there, so that each average has several points in its window. Where the
-* clock runs its edges keep the step short.
+* there, so that each average has several points in its window. The windows
+* before the abort and the VDD loss start 7 ns before the clock resumes and are
+* marked too. Where the clock runs its edges keep the step short.
 vmark_quiet mark_quiet 0 pwl(0 0 {p1_vstress-22n} 0 {p1_vstress-2n} 0 {p1_vdd-22n} 0 {p1_vdd-2n} 0
 + {burst_1-22n} 0 {burst_1-2n} 0 {down_1+fall+gap-22n} 0 {down_1+fall+gap-2n} 0
 + {down_1+2*fall+2*gap-22n} 0 {down_1+2*fall+2*gap-2n} 0 {p2_vdd-22n} 0 {p2_vdd-2n} 0
-+ {p2_vstress-22n} 0 {p2_vstress-2n} 0 {burst_2-22n} 0 {burst_2-2n} 0 {back_2-22n} 0 {back_2-2n} 0
++ {p2_vstress-22n} 0 {p2_vstress-2n} 0 {burst_2-22n} 0 {burst_2-2n} 0 {abort_2-22n} 0 {abort_2-2n} 0
++ {loss_2-22n} 0 {loss_2-2n} 0 {back_2-22n} 0 {back_2-2n} 0
 + {down_2+fall+gap-22n} 0 {down_2+fall+gap-2n} 0
 + {down_2+2*fall+2*gap-22n} 0 {down_2+2*fall+2*gap-2n} 0 {p3_vstress-22n} 0 {p3_vstress-2n} 0
 + {down_3-22n} 0 {down_3-2n} 0 {down_3+fall+gap-22n} 0 {down_3+fall+gap-2n} 0

@@ -25,7 +25,7 @@ The planted faults took 492 s of wall time with up to four runs at once. `make e
 ## Fix
 
 - The column bench runs stress code 0 and stops its clock for 176 cycles three cycles into the stress, which gives the column the same 1920 ns of stress as code 11, and it sets ngspice's bypass option. Both samples at tt took 440 s of CPU instead of 997 s, with the same rows (design note "Column bench: run time").
-- The oxide bench lets the step grow to 20 ns where no clock runs, with breakpoints that keep its quiet readings and its start-up peak resolved. A run at tt, VDDH 2.97 V took 70725 instead of 79716 Newton iterations and about 16% less CPU, with the largest pair within 0.1 mV (design note "Oxide bench: run time").
+- The oxide bench lets the step grow to 20 ns where no clock runs, with breakpoints at its quiet readings and before each VSTRESS ramp. A run at tt, VDDH 2.97 V took 70725 instead of 79716 Newton iterations and about 16% less CPU, with the largest pair within 0.1 mV. The start-up peak reads up to 0.3% lower (design note "Oxide bench: run time").
 - `make test` runs two simulations at once instead of four. The same column deck took 11% more CPU four at once than alone.
 
 Three ways that were tried and left out:

@@ -62,7 +62,7 @@ A larger largest step where no clock runs was first tried and left out. With 20 
 
 ## Larger step between clocked stretches
 
-The bench now runs with a largest step of 20 ns, and a source of zero volts with a corner at each end of every quiet reading window where no clock runs (15 windows) puts a breakpoint there. After a breakpoint ngspice restarts the step at a tenth of the gap to the next one, so each window holds several points. Where the clock runs, its edges keep the step short and no marker is needed. A second such source sets a breakpoint 1 ns before each VSTRESS ramp. With the 20 ns step alone, the step that reached a ramp's corner was longer and the first ringing of the force line after it, which sets the start-up peak, read 0.3% lower. With the marker the three power-up orders read the same peak (6.6502 uA at tt, 6.2252 uA at fast, VDDH 2.97 V), inside the spread that the 4 ns step gave over the three orders (6.6420 to 6.6654 uA at tt, 6.2212 to 6.2339 uA at fast).
+The bench now runs with a largest step of 20 ns, and a source of zero volts with a corner at each end of every quiet reading window where no clock runs puts a breakpoint there. After a breakpoint ngspice restarts the step at a tenth of the gap to the next one, so each window holds several points. This covers 17 windows, two of which (before the abort and the VDD loss) begin 7 ns before the clock resumes from its rail wait. Where the clock runs through the window, its edges keep the step short and no marker is needed. A second such source sets a breakpoint 1 ns before each VSTRESS ramp. With the 20 ns step alone, the step that reached a ramp's corner was longer and the first ringing of the force line after it, which sets the start-up peak, read 0.3% lower. With the marker the three power-up orders read the same peak (6.6502 uA at tt, 6.2252 uA at fast, VDDH 2.97 V), inside the spread that the 4 ns step gave over the three orders (6.6420 to 6.6654 uA at tt, 6.2212 to 6.2339 uA at fast).
 
 | Run (VDDH 2.97 V) | thin_oxide_max_v | startup_vstress_ua | well_forward_ua |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The bench now runs with a largest step of 20 ns, and a source of zero volts with
 | fast, 4 ns step | 2.04988 V | 0.389618 | -0.000635024 |
 | fast, 20 ns step and markers | 2.04994 V | 0.389075 | -0.000610047 |
 
-The largest pair is the same node at the same time in each pair of runs. The 4 ns runs are `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97` on commit 762d130 and the fast run of the CI of c2246da, the same circuit. Copies of the two tt run folders, run side by side with `rusage` after the transient, took 25899 time points, 79716 Newton iterations and 674 s of user CPU with the 4 ns step, and 22328 points, 70725 iterations and 609 s with the 20 ns step and markers. The copies ran without the HSPICE compatibility mode that signoff sets for the kit, which makes a run slower and leaves its figures the same.
+The largest pair is the same node at the same time in each pair of runs. In the CI of 0adf50b the start-up peak read 0.03 to 0.3% lower than in the CI of c2246da at every corner and VDDH end. At tt and fast it lies inside the spread of the three orders with the 4 ns step, but at slow, VDDH 2.97 V, it reads 6.96035 uA, 0.27% below the lowest of the three (6.97928 to 6.98294 uA). The row's limit is 1 uA an element against 0.435 uA, so no verdict moves, but which reading is nearer the resolved peak was not checked with a finer step. The 4 ns runs are `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97` on commit 762d130 and the fast run of the CI of c2246da, the same circuit. Copies of the two tt run folders, run side by side with `rusage` after the transient, took 25899 time points, 79716 Newton iterations and 674 s of user CPU with the 4 ns step, and 22328 points, 70725 iterations and 609 s with the 20 ns step and markers. The copies ran without the HSPICE compatibility mode that signoff sets for the kit, which makes a run slower and leaves its figures the same.
 
 ## Figures and CPU time
 

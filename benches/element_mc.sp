@@ -7,6 +7,16 @@
 
 .include "element_fixture.spice"
 
+* Pace the firings
+* A 12.5 GHz burst into an RC holds the time step near 20 ps for the first
+* 30 ns, through the capture firing and the normal firing. A second source in
+* antiphase ends it at 30 ns, so that the long run may take steps of up to
+* 250 ps from the isolation onwards, where the stress plateau is read.
+vpace_a pace1 0 sin(0 0.1 12.5g 0 0 0)
+vpace_b pace2 pace1 sin(0 0.1 12.5g 30n 0 180)
+rpace pace2 pace_rc 100
+cpace pace_rc 0 10f
+
 .control
 set num_threads=1
 
@@ -44,7 +54,7 @@ let offset_mv = 1000*(lo + hi)/2
 alter vpos dc = 0
 alter vneg dc = 0
 save v(out) v(vdd) v(xcell.p1) v(xcell.p2) v(xcell.d1) v(xcell.d2) v(xcell.tail)
-tran 10p 125n 0 20p
+tran 10p 125n 0 250p
 let half = v(vdd)[0]/2
 let out_fire = -10
 let p1_fire = -10

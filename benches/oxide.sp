@@ -2,7 +2,7 @@ HCI PUF column, oxide safety, start-up and well bias over three power-up orders
 
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-.include "../column/hcipuf_column.spice"
+.include "oxide_column.spice"
 .include "../column/hcipuf_element.spice"
 .include "sequencer_cosim.spice"
 .param vdd=1.8 vddh=3.3 vstress=2.8
@@ -162,6 +162,10 @@ vmark_vstress mark_vstress 0 pwl(0 0 {p1_vstress-1n} 0 {p2_vstress-1n} 0 {p3_vst
 rmark_vstress mark_vstress 0 1k
 
 * Column and sequencer
+* The column comes from oxide_column.spice, which benches/oxide_column.tcl
+* writes from the column netlist: every element here has the same netlist,
+* nets and inputs, so two are simulated and the other fourteen are copies of
+* their currents into every shared net, and of their outputs.
 xcol in1 in2 saen_in capture_in isolate_in stress_in rail_on power_good
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 + vdd vddh vstress vss hcipuf_column
@@ -178,20 +182,20 @@ xseq clk rst_n power_good start eval code0 code1 code2 code3
 .ic v(xcol.xgate.off_h)=0 v(xcol.xgate.on_h)=0.3
 .ic v(xcol.xe0.xcell.g1)=0 v(xcol.xe0.xcell.h1)=0.3 v(xcol.xe0.xcell.g2)=0 v(xcol.xe0.xcell.h2)=0.3
 .ic v(xcol.xe1.xcell.g1)=0 v(xcol.xe1.xcell.h1)=0.3 v(xcol.xe1.xcell.g2)=0 v(xcol.xe1.xcell.h2)=0.3
-.ic v(xcol.xe2.xcell.g1)=0 v(xcol.xe2.xcell.h1)=0.3 v(xcol.xe2.xcell.g2)=0 v(xcol.xe2.xcell.h2)=0.3
-.ic v(xcol.xe3.xcell.g1)=0 v(xcol.xe3.xcell.h1)=0.3 v(xcol.xe3.xcell.g2)=0 v(xcol.xe3.xcell.h2)=0.3
-.ic v(xcol.xe4.xcell.g1)=0 v(xcol.xe4.xcell.h1)=0.3 v(xcol.xe4.xcell.g2)=0 v(xcol.xe4.xcell.h2)=0.3
-.ic v(xcol.xe5.xcell.g1)=0 v(xcol.xe5.xcell.h1)=0.3 v(xcol.xe5.xcell.g2)=0 v(xcol.xe5.xcell.h2)=0.3
-.ic v(xcol.xe6.xcell.g1)=0 v(xcol.xe6.xcell.h1)=0.3 v(xcol.xe6.xcell.g2)=0 v(xcol.xe6.xcell.h2)=0.3
-.ic v(xcol.xe7.xcell.g1)=0 v(xcol.xe7.xcell.h1)=0.3 v(xcol.xe7.xcell.g2)=0 v(xcol.xe7.xcell.h2)=0.3
-.ic v(xcol.xe8.xcell.g1)=0 v(xcol.xe8.xcell.h1)=0.3 v(xcol.xe8.xcell.g2)=0 v(xcol.xe8.xcell.h2)=0.3
-.ic v(xcol.xe9.xcell.g1)=0 v(xcol.xe9.xcell.h1)=0.3 v(xcol.xe9.xcell.g2)=0 v(xcol.xe9.xcell.h2)=0.3
-.ic v(xcol.xe10.xcell.g1)=0 v(xcol.xe10.xcell.h1)=0.3 v(xcol.xe10.xcell.g2)=0 v(xcol.xe10.xcell.h2)=0.3
-.ic v(xcol.xe11.xcell.g1)=0 v(xcol.xe11.xcell.h1)=0.3 v(xcol.xe11.xcell.g2)=0 v(xcol.xe11.xcell.h2)=0.3
-.ic v(xcol.xe12.xcell.g1)=0 v(xcol.xe12.xcell.h1)=0.3 v(xcol.xe12.xcell.g2)=0 v(xcol.xe12.xcell.h2)=0.3
-.ic v(xcol.xe13.xcell.g1)=0 v(xcol.xe13.xcell.h1)=0.3 v(xcol.xe13.xcell.g2)=0 v(xcol.xe13.xcell.h2)=0.3
-.ic v(xcol.xe14.xcell.g1)=0 v(xcol.xe14.xcell.h1)=0.3 v(xcol.xe14.xcell.g2)=0 v(xcol.xe14.xcell.h2)=0.3
-.ic v(xcol.xe15.xcell.g1)=0 v(xcol.xe15.xcell.h1)=0.3 v(xcol.xe15.xcell.g2)=0 v(xcol.xe15.xcell.h2)=0.3
+
+* Start the two simulated elements' latches in opposite states
+* The polarity and response latches have no reset, so each powers up in the
+* state that small asymmetries pick, and a latch that the first capture
+* or write flips sees larger pairs than one that it confirms (design note
+* "Oxide bench: latches start one way").
+* The column's elements are simulated as two, each standing for eight (design
+* note "Oxide bench: run time"), and 0.3 V on one side of each latch at t = 0
+* tips it as VDD rises, so that each latch starts one way in xe0 and the other
+* way in xe1. The run checks the polarity latches before the first firing and
+* prints the response latches; at fast both response latches power up with q
+* high whatever their start.
+.ic v(xcol.xe0.xcell.p1)=0.3 v(xcol.xe0.xcell.p2)=0 v(xcol.xe0.xcell.xoutput_q)=0.3 v(xcol.xe0.xcell.xoutput_qb)=0
+.ic v(xcol.xe1.xcell.p1)=0 v(xcol.xe1.xcell.p2)=0.3 v(xcol.xe1.xcell.xoutput_q)=0 v(xcol.xe1.xcell.xoutput_qb)=0.3
 
 * Event times for the measures
 .csparam p1_vstress={p1_vstress} p1_vdd={p1_vdd} release_1={release_1} start_1={start_1}
@@ -199,7 +203,7 @@ xseq clk rst_n power_good start eval code0 code1 code2 code3
 .csparam p2_vddh={p2_vddh} p2_vdd={p2_vdd} p2_vstress={p2_vstress} release_2={release_2} start_2={start_2}
 .csparam abort_2={abort_2} release_2b={release_2b} start_2b={start_2b} loss_2={loss_2} back_2={back_2}
 .csparam down_2={down_2} p3={p3} p3_vstress={p3_vstress} down_3={down_3} stop={stop}
-.csparam ramp_vstress={ramp_vstress} ramp_vdd={ramp_vdd} fall={fall} gap={gap} vddh_level={vddh}
+.csparam ramp_vstress={ramp_vstress} ramp_vdd={ramp_vdd} fall={fall} gap={gap} vddh_level={vddh} vdd_level={vdd}
 
 * Nets for the supply figures and the event checks
 .save i(vvddh) i(vvstress) v(vstress) v(xcol.vrail) v(rst_n) v(busy)
@@ -211,6 +215,34 @@ tran 20p $&stop 0 20n
 * Every reading starts from a value that no signal takes, because a measure
 * that finds nothing leaves the old value in place.
 let missing = -1e30
+
+* Check that the two simulated elements' polarity latches start in opposite states
+* Read just before the first start, with VDD up and no firing yet. The
+* response latches are printed, unjudged: at fast q powers up high in both
+* elements even from 1.8 V on qb at t = 0, so there only the state that the
+* circuit picks is simulated, as in a column of sixteen alike elements.
+let before_start = start_1 - 5n
+let latch_half = 0.5 * vdd_level
+let p1_a = missing
+let p1_b = missing
+let q_a = missing
+let q_b = missing
+meas tran p1_a find v(xcol.xe0.xcell.p1) at=$&before_start
+meas tran p1_b find v(xcol.xe1.xcell.p1) at=$&before_start
+meas tran q_a find v(xcol.xe0.xcell.xoutput_q) at=$&before_start
+meas tran q_b find v(xcol.xe1.xcell.xoutput_q) at=$&before_start
+if p1_a < -1 or p1_b < -1 or q_a < -1 or q_b < -1
+  echo "error: no latch reading before the first start"
+  quit 1
+end
+echo "latches: before the first start p1 reads $&p1_a and $&p1_b V, q reads $&q_a and $&q_b V (xe0, xe1)"
+if p1_a < latch_half or p1_b > latch_half
+  echo "error: the polarity latches of xe0 and xe1 did not start in opposite states"
+  quit 1
+end
+if (q_a > latch_half) eq (q_b > latch_half)
+  echo "latches: the response latches of xe0 and xe1 started alike, as the circuit picks"
+end
 
 * Check that each stress reached the rail before its end
 * The abort and the VDD loss must find the rail up at every corner.

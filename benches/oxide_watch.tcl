@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 array set option [list \
-    -column [file join $root column hcipuf_column.spice] \
+    -column [file join $root benches oxide_column.spice] \
     -element [file join $root column hcipuf_element.spice] \
     -kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
     -flat hcisa_cell \
@@ -34,7 +34,7 @@ proc fail {message} {
 
 # Read a netlist with its includes into subckt definitions
 proc read_netlist {path} {
-    global subckt ports
+    global subckt ports alias
     if {[catch {open $path} handle]} { fail "cannot read $path" }
     set text [read $handle]
     close $handle
@@ -67,10 +67,17 @@ proc read_netlist {path} {
                     lappend ports($current) $word
                 }
                 set subckt($current) {}
+                set alias($current) {}
             }
             .ends {
                 if {$current eq ""} { fail "$path: .ends without .subckt" }
                 set current ""
+            }
+            rsense* {
+                # A sense resistor of the benches' column joins an element's
+                # net to the column's, so the second takes the first's name.
+                if {$current eq ""} continue
+                dict set alias($current) [lindex $words 2] [lindex $words 1]
             }
             x* {
                 if {$current eq ""} continue
@@ -96,6 +103,17 @@ proc need_kit {name} {
     if {![info exists subckt($name)]} { fail "subckt $name is not in the kit" }
 }
 
+# Follow a net of a subckt through its sense resistors
+proc resolve {name node} {
+    global alias
+    set seen {}
+    while {[dict exists $alias($name) $node] && $node ni $seen} {
+        lappend seen $node
+        set node [dict get $alias($name) $node]
+    }
+    return $node
+}
+
 # Walk the hierarchy and collect thin devices as {path d g s b}
 # Every transistor, thin or thick, also adds its two junctions as
 # {node bulk type}, type n or p.
@@ -109,6 +127,7 @@ proc walk {name path map {separator .}} {
         lassign $item label nodes child
         set nets {}
         foreach node $nodes {
+            set node [resolve $name $node]
             if {[dict exists $map $node]} {
                 lappend nets [dict get $map $node]
             } elseif {$node in {0 gnd}} {
@@ -255,7 +274,9 @@ set users {}
 foreach item $subckt(hcipuf_column) {
     lassign $item label nodes child
     if {$child ne "hcipuf_element"} continue
-    foreach node [lsort -unique $nodes] { dict lappend users $node [string range $label 2 end] }
+    set resolved {}
+    foreach node $nodes { lappend resolved [resolve hcipuf_column $node] }
+    foreach node [lsort -unique $resolved] { dict lappend users $node [string range $label 2 end] }
 }
 set own {}
 dict for {node list} $users {

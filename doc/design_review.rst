@@ -231,9 +231,10 @@ its benches and the column model fitted on it.
        drain did, so a shifter that failed to flip would have left its drain
        low and the thin-oxide figure looking better.
      - medium
-     - The bench reads every element's selected drain against its tail in
-       each of its three stress windows (phase 1, before the abort, before
-       the VDD loss), with the side taken from the polarity nets, and stops
+     - The bench reads the selected drain of each simulated element (xe0 and
+       xe1, which stand for the column's sixteen alike elements) against its
+       tail in each of its three stress windows (phase 1, before the abort,
+       before the VDD loss), with the side taken from the polarity nets, and stops
        without a figure unless each reads 2.4 to 2.9 V, the window of the
        stress_vds_selected row. It prints the smallest and largest reading.
      - oxide bench at every corner and both ends of VDDH;
@@ -258,13 +259,21 @@ its benches and the column model fitted on it.
        rises and while VDD is absent, with the abort and the VDD loss still
        445 ns after rail_on, drops idle cycles the sequencer does not need,
        and lets its step grow to 20 ns where no clock runs, with breakpoints
-       at its quiet readings and before each VSTRESS ramp. The column bench
-       stops its clock for 176 of the 192 stress cycles of code 11 (code 0
-       and the stop give the same stress) and sets bypass. The sign-off runs
-       two simulations at once, and .ci/run prints its wall and CPU time.
-       No row, corner, VDDH end or fault was eased.
-     - .ci/run's printed CPU time; doc/notes/ci-cpu-time.md,
-       doc/notes/oxide-bench-run-time.md, doc/notes/column-bench-run-time.md.
+       at its quiet readings and before each VSTRESS ramp. The oxide and
+       upset benches simulate two of the column's sixteen alike elements and
+       draw seven more times each one's current from every shared net through
+       a 1 mohm sense (benches/oxide_column.tcl writes that column from the
+       column netlist), and the oxide bench starts the two polarity latches in
+       opposite states. element_mc keeps its 20 ps steps through the firings
+       and takes up to 250 ps on the stress plateau. The column bench stops
+       its clock for 176 of the 192 stress cycles of code 11 (code 0 and the
+       stop give the same stress) and sets bypass. The sign-off runs two
+       simulations at once, and .ci/run prints its wall and CPU time. No row,
+       corner, VDDH end or fault was eased.
+     - .ci/run's printed CPU time; tests/oxide/test_oxide_column.tcl;
+       doc/notes/ci-cpu-time.md, doc/notes/oxide-bench-run-time.md,
+       doc/notes/oxide-bench-latch-start.md,
+       doc/notes/column-bench-run-time.md.
    * - R26
      - The model took F(Vds) = 1, while the selected Vds of the transistor
        benches gives F of about 0.95 at fast and 1.08 at slow, so the

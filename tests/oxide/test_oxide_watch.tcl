@@ -63,6 +63,19 @@ close $handle
 check hierarchical_names [expr {[string first {xcell.xout.mid} $other] >= 0 && [string first {xcell.xout_mid} $other] < 0}] \
     "without -flat the buffer's inner net is not named xcell.xout.mid"
 
+# Read through the sense resistors of the oxide column
+# A net behind such a resistor stands for the same net, so the list must not
+# change.
+puts "test_oxide_watch: nets behind sense resistors"
+set sensed [file join $build sensed.sp]
+check sensed_generate [expr {[generate [file join $cases sensed_column.spice] $sensed] == 0}] "generator failed"
+if {[file exists $sensed]} {
+    set handle [open $sensed]
+    set sensed_text [read $handle]
+    close $handle
+    check sensed_same [expr {$sensed_text eq $text}] "the sensed column gave another watch list"
+}
+
 # Refuse a garbled or missing netlist
 puts "test_oxide_watch: feeding a garbled and a missing netlist"
 check garbled [expr {[generate [file join $cases garbled.spice] [file join $build garbled.sp]] != 0}] \

@@ -40,7 +40,7 @@ proc run_case {name values {changes {}}} {
     stub_deck upset [file join $folder upset.sp] [list \
         {^\.lib "/opt/pdk/.*$} {.include "params.spice"} \
         {^\.include "/opt/pdk/.*sky130_fd_sc_hd\.spice"$} ".include \"[file join $upset_cases kit_stub.spice]\"" \
-        {^\.include "\.\./column/hcipuf_column\.spice"$} {.include "column.spice"} \
+        {^\.include "oxide_column\.spice"$} {.include "column.spice"} \
         {^\.include "\.\./column/hcipuf_element\.spice"$} {} \
         {^\.include "oxide_watch\.sp"$} ".include \"[file join $upset_cases watch_stub.spice]\""]
     return [run_deck [file join $folder upset.sp]]
@@ -83,17 +83,19 @@ end_case
 
 # Check side 2 and a later gate
 begin_case upset "side 2, gate rising 9 ns after rail_up"
-lassign [run_case side_two {stub_side 2 stub_gate_rise 515n stub_peak7 0.7 stub_decoy 1.2}] code output
+lassign [run_case side_two {stub_side 2 stub_gate_rise 515n stub_peak1 0.7 stub_decoy 1.2}] code output
 expect "exit code" [expr {$code == 0}] "is $code"
 expect "isolation_margin_ns" [near [figure $output isolation_margin_ns] {9.0} 0.1] \
     "is [figure $output isolation_margin_ns]"
 expect "stressed_x_max_v" [near [figure $output stressed_x_max_v] {0.7} 0.01] \
     "is [figure $output stressed_x_max_v]"
-expect "element of the x peak" [regexp {stressed x from the upset on at most \S+ V \(xe7,} $output]
+expect "element of the x peak" [regexp {stressed x from the upset on at most \S+ V \(xe1,} $output]
 end_case
 
 # Check the worst element in both orders
-foreach {name low high worst} {x_rising 3 12 12 x_falling 12 3 3} {
+# The bench simulates xe0 and xe1 of the column (benches/oxide_column.spice),
+# so the cases set their peaks on those two.
+foreach {name low high worst} {x_rising 0 1 1 x_falling 1 0 0} {
     begin_case upset "stressed x peaks, xe$low 0.9 V and xe$high 1.2 V"
     lassign [run_case $name [list stub_peak$low 0.9 stub_peak$high 1.2]] code output
     expect "exit code" [expr {$code == 0}] "is $code"
@@ -102,7 +104,7 @@ foreach {name low high worst} {x_rising 3 12 12 x_falling 12 3 3} {
     expect "element of the x peak" [regexp "stressed x from the upset on at most \\S+ V \\(xe$worst," $output]
     end_case
 }
-foreach {name low high worst} {kick_rising 5 9 9 kick_falling 9 5 5} {
+foreach {name low high worst} {kick_rising 0 1 1 kick_falling 1 0 0} {
     begin_case upset "latch kicks, xe$low 0.2 V and xe$high 0.3 V below ground"
     lassign [run_case $name [list stub_kick$low 0.2 stub_kick$high 0.3]] code output
     expect "exit code" [expr {$code == 0}] "is $code"
@@ -114,7 +116,7 @@ foreach {name low high worst} {kick_rising 5 9 9 kick_falling 9 5 5} {
 
 # Leave out a latch kick before the upset
 begin_case upset "latch kick of 0.5 V at 100 ns, before the upset"
-lassign [run_case early_kick {stub_kick_time 100n stub_kick4 0.5}] code output
+lassign [run_case early_kick {stub_kick_time 100n stub_kick1 0.5}] code output
 expect "exit code" [expr {$code == 0}] "is $code"
 expect "latch_pair_max_v" [near [figure $output latch_pair_max_v] {1.8} 0.01] \
     "is [figure $output latch_pair_max_v]"
@@ -123,7 +125,7 @@ end_case
 # Check the earliest gate in both orders
 # The gates rise 9 ns after rail_up, but xe$early rises 3 ns sooner and xe$later
 # 1 ns sooner.
-foreach {name early later} {margin_rising 3 12 margin_falling 12 3} {
+foreach {name early later} {margin_rising 0 1 margin_falling 1 0} {
     begin_case upset "isolation gates, xe$early 6 ns and xe$later 8 ns after rail_up"
     lassign [run_case $name [list stub_gate_rise 515n stub_lag$early -3n stub_lag$later -1n]] code output
     expect "exit code" [expr {$code == 0}] "is $code"

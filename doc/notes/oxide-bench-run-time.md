@@ -73,6 +73,34 @@ The bench now runs with a largest step of 20 ns, and a source of zero volts with
 
 The largest pair is the same node at the same time in each pair of runs. In the CI of 0adf50b the start-up peak read 0.03 to 0.3% lower than in the CI of c2246da at every corner and VDDH end. At tt and fast it lies inside the spread of the three orders with the 4 ns step, but at slow, VDDH 2.97 V, it reads 6.96035 uA, 0.27% below the lowest of the three (6.97928 to 6.98294 uA). The row's limit is 1 uA an element against 0.435 uA, so no verdict moves, but which reading is nearer the resolved peak was not checked with a finer step. The 4 ns runs are `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97` on commit 762d130 and the fast run of the CI of c2246da, the same circuit. Copies of the two tt run folders, run side by side with `rusage` after the transient, took 25899 time points, 79716 Newton iterations and 674 s of user CPU with the 4 ns step, and 22328 points, 70725 iterations and 609 s with the 20 ns step and markers. The copies ran without the HSPICE compatibility mode that signoff sets for the kit, which makes a run slower and leaves its figures the same.
 
+## Two simulated elements for sixteen
+
+In the oxide bench every element has the same netlist, the same nets, the same inputs and the same start, so the sixteen elements carried the same waveforms: each printed the same worst pair to the microvolt. Nine tenths of the devices and of the equations were these copies. The bench now includes `benches/oxide_column.spice`, which `benches/oxide_column.tcl` writes from the column netlist (and `tests/oxide/test_oxide_column.tcl` checks is current). It keeps the drivers, clamp, stress gate, wires and isolate capacitor as they are, simulates xe0 and xe1, and stands the other fourteen in as copies:
+
+- Each simulated element reaches each of its eleven shared nets (in1, in2, saen, capture, isolate, stress, safe_h, vdd, vddh, vrail, vss) through a 1 mohm sense resistor, and a voltage-controlled current source across it draws seven more times the element's current from the net. Every driver, wire, rail and supply therefore carries the current of sixteen elements. The copies' currents into the nets of one element add up to zero, so none is left in ground.
+- The output of each element that is not simulated follows the simulated element of the same parity, through a transconductance into 1 kohm, and keeps its own 2 fF load.
+- The generator refuses a column whose elements differ in anything but their output net, or whose output nets reach anything but the element and the column's ports.
+- The watch list is written from this column. A sense resistor (named rsense) joins two names of one net, so the pairs keep their names; the list watches xe0 and xe1 and the column blocks.
+
+What was tried first, on copies of the run folder of the CI of 0adf50b at tt, VDDH 2.97 V, without the HSPICE compatibility mode (user CPU from `time`, points and iterations from `rusage`):
+
+| Run | Points | Newton iterations | User CPU | Largest pair |
+|---|---|---|---|---|
+| 16 elements, as in CI | 22328 | 70725 | 595 s | 1.90143 V (vdd against q, 5.952 us) |
+| 1 element, zero-volt senses, current-controlled copies | 23079 | 124630 | 94 s | 1.90530 V (vdd against p2, 5.151 us) |
+| 2 elements, zero-volt senses, current-controlled copies | 30930 | 460663 | 474 s | 1.90457 V (xe0, vdd against p2, 5.151 us) |
+| 2 elements, 1 mohm senses, voltage-controlled copies | 22360 | 71456 | 73 s | 1.90460 V (xe0, vdd against p2, 5.151 us) |
+
+The one-element run had no latch start of its own, and its polarity latch powered up the other way from the sixteen elements', which is how the difference in the largest pair was found. With two elements and zero-volt senses the run took 15 Newton iterations a point and rejected a quarter of its points. A zero-volt source adds its branch current to the unknowns, each of which must converge to within its relative tolerance plus 1 pA, which is the likely cause; the cause was not traced further. With sense resistors no branch current is added, and the run took 3.2 iterations a point, as the sixteen elements did. A 1 mohm resistor drops about 1 uV at 1 mA.
+
+With the 1 mohm senses, xe1, whose latches start as all sixteen did, reads the largest pair of the sixteen-element run to the microvolt (1.90143 V at 5.95173 us). So do the column blocks (capture_in against vss, 1.88589 V), the largest junction forward bias (0.638092 V), the selected drains (2.62715 to 2.63884 V), the start-up peak and the peak current into VDDH (28.359 uA an element). The well reading moved from -0.000289056 to -0.000290843 uA an element, because xe0's latches leak in their other state.
+
+xe0 reads more: its polarity latch starts the other way, and the first capture flips it (design note "Oxide bench: latches start one way"). `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97` gave 1.9046 V, 0.415638 uA and -0.000291443 uA with 98.7 s of user CPU, against 667 to 724 s a run in the CI of 0adf50b.
+
+The upset bench includes the same column and keeps its own start (both latches as before in every element). `signoff sim signoff/hcipuf.toml upset --corner tt` gave 1.8719 V and 6.5196 ns with 41 s of user CPU, against 1.8719 V and 6.5198 ns in the CI of 0adf50b.
+
+ngspice's bypass option was also tried on the sixteen-element bench, on copies of the same run folders at tt and fast: after 33 CPU minutes the runs had reached 21.9 and 22.0 of their 22.45 us, against about 10 minutes for a whole run without it, and they were stopped there.
+
 ## Figures and CPU time
 
 Before is the figure of the bench at commit 84cbfa7. After is `signoff sim signoff/hcipuf.toml oxide --corner CORNER --at vddh=VDDH --out build/sim-oxide-E-CORNER-VDDH`, with the user CPU time that `time` gave for it. They ran on a shared 8-core machine with three to six other simulations, which moves the CPU time by up to 30%.

@@ -216,6 +216,18 @@ tran 20p $&stop 0 20n
 * that finds nothing leaves the old value in place.
 let missing = -1e30
 
+* Check that the initial conditions held
+* They hold only through an operating point that converged. With a failed one
+* ngspice starts from its last try, and the shifters and latches would not
+* start as the bench means them to.
+let start_h1_a = v(xcol.xe0.xcell.h1)[0]
+let start_h1_b = v(xcol.xe1.xcell.h1)[0]
+let start_p1_a = v(xcol.xe0.xcell.p1)[0]
+if abs(start_h1_a - 0.3) > 0.01 or abs(start_h1_b - 0.3) > 0.01 or abs(start_p1_a - 0.3) > 0.01
+  echo "error: the initial conditions did not hold at t = 0 (h1 $&start_h1_a and $&start_h1_b V, p1 $&start_p1_a V)"
+  quit 1
+end
+
 * Check that the two simulated elements' polarity latches start in opposite states
 * Read just before the first start, with VDD up and no firing yet. The
 * response latches are printed, unjudged: at fast q powers up high in both

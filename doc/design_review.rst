@@ -262,7 +262,7 @@ its benches and the column model fitted on it.
        at its quiet readings and before each VSTRESS ramp. The oxide and
        upset benches simulate two of the column's sixteen alike elements and
        draw seven more times each one's current from every shared net through
-       a 1 mohm sense (benches/oxide_column.tcl writes that column from the
+       a 10 mohm sense (benches/oxide_column.tcl writes that column from the
        column netlist), and the oxide bench starts the two polarity latches in
        opposite states. element_mc keeps its 20 ps steps through the firings
        and takes up to 250 ps on the stress plateau. The column bench stops

@@ -52,8 +52,8 @@ proc close_to {a b {tolerance 1e-9}} {
 }
 
 # The full column and its copies must read alike
-# The 1 mohm sense resistors drop about 0.1 uV at this column's currents, so
-# the readings must agree to 1e-6 of their value; one copy too many or too
+# The 10 mohm sense resistors drop about 1 uV at this column's currents, so
+# the readings must agree to 1e-5 of their value; one copy too many or too
 # few moves v(xcol.a) by about 20%.
 puts "test_oxide_column: running the full test column and its merged forms"
 set full [readings [file join $cases column.spice] full]
@@ -73,7 +73,7 @@ foreach simulated {1 2} {
         "the merged column with $simulated simulated gave [dict size $reading] readings"
     foreach name [dict keys $full] {
         if {![dict exists $reading $name]} continue
-        check "same_${name}_$simulated" [close_to [dict get $full $name] [dict get $reading $name] 1e-6] \
+        check "same_${name}_$simulated" [close_to [dict get $full $name] [dict get $reading $name] 1e-5] \
             "$name reads [dict get $reading $name] merged against [dict get $full $name] in full"
     }
 }
@@ -84,13 +84,13 @@ generate [file join $cases column.spice] $wrong 2
 set handle [open $wrong]
 set text [read $handle]
 close $handle
-set text [regsub -all -line {^(gcopy\S+ \S+ 0 \S+ \S+) 1000$} $text {\1 2000}]
+set text [regsub -all -line {^(gcopy\S+ \S+ 0 \S+ \S+) 100$} $text {\1 200}]
 set handle [open $wrong w]
 puts -nonewline $handle $text
 close $handle
 set reading [readings $wrong wrong]
 check wrong_count_moves [expr {[dict exists $reading v(xcol.a)] && \
-    ![close_to [dict get $full v(xcol.a)] [dict get $reading v(xcol.a)] 1e-6]}] \
+    ![close_to [dict get $full v(xcol.a)] [dict get $reading v(xcol.a)] 1e-5]}] \
     "a copy gain of 2 instead of 1 left v(xcol.a) unchanged"
 
 # Refuse columns whose elements are not alike, and bad input

@@ -8,14 +8,14 @@
 xdrv saen_in vss vss vdd vdd saen sky130_fd_sc_hd__inv_1
 xgate rail_on vrail vddh vss gate
 xe0 in1_xe0 in2_xe0 saen_xe0 vrail_xe0 out0 vdd_xe0 vddh_xe0 vss_xe0 hcipuf_element
-rsense_xe0_in1 in1 in1_xe0 1m
-rsense_xe0_in2 in2 in2_xe0 1m
-rsense_xe0_saen saen saen_xe0 1m
-rsense_xe0_vrail vrail vrail_xe0 1m
-rsense_xe0_vdd vdd vdd_xe0 1m
-rsense_xe0_vddh vddh vddh_xe0 1m
-rsense_xe0_vss vss vss_xe0 1m
-gcopy_xe0_vdd vdd 0 vdd vdd_xe0 1000
+rsense_xe0_in1 in1 in1_xe0 10m
+rsense_xe0_in2 in2 in2_xe0 10m
+rsense_xe0_saen saen saen_xe0 10m
+rsense_xe0_vrail vrail vrail_xe0 10m
+rsense_xe0_vdd vdd vdd_xe0 10m
+rsense_xe0_vddh vddh vddh_xe0 10m
+rsense_xe0_vss vss vss_xe0 10m
+gcopy_xe0_vdd vdd 0 vdd vdd_xe0 100
 xe1 in1 in2 saen vrail out1 vdd vddh vss hcipuf_element
 .ends hcipuf_column
 

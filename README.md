@@ -195,7 +195,7 @@ The power clamp holds every element isolated, the stress header off and the rail
 
 The oxide bench runs three power-up orders (VDDH, VSTRESS, VDD; VDDH with VDD, then VSTRESS; VDDH, VDD, VSTRESS) and judges the current that flows back into VDDH at the end of each quiet interval, at most 1 uA an element. It prints the peak current and the largest forward bias of any junction beside it, unjudged. Each reinforcement in the bench runs stress code 0, and the clock stops for 400 ns while the rail rises, so the abort and the VDD loss still find the rail up 445 ns after rail_on at every corner (the sequencer holds its state, and no column node sees the clock). The bench stops without a figure unless each simulated element's selected drain reads 2.4 to 2.9 V against its tail in each of its three stress windows. Where no clock runs the step may grow to 20 ns, and breakpoints at each quiet reading window and just before each VSTRESS ramp keep the well and start-up readings resolved.
 
-The sixteen elements of the oxide bench have the same netlist, nets, inputs and start, so the bench simulates two of them and stands the other fourteen in as copies: `benches/oxide_column.tcl` writes `benches/oxide_column.spice` from the column netlist, with each simulated element behind a 1 mohm sense on each shared net and a transconductance that draws seven more times its current from the net. Every driver, wire, rail and supply carries the current of sixteen elements. The two elements' polarity latches start in opposite states, because a latch that the first capture flips sees larger pairs than one it confirms (1.9046 against 1.9014 V at tt); the run stops unless they did. At fast the response latch powers up with q high in both elements whatever its start. A run takes about 100 s of CPU instead of about 11 minutes, and the second element reads the largest pair of the sixteen-element bench to the microvolt (doc/notes/oxide-bench-run-time.md, doc/notes/oxide-bench-latch-start.md). The upset bench uses the same column.
+The sixteen elements of the oxide bench have the same netlist, nets, inputs and start, so the bench simulates two of them and stands the other fourteen in as copies: `benches/oxide_column.tcl` writes `benches/oxide_column.spice` from the column netlist, with each simulated element behind a 10 mohm sense on each shared net and a transconductance that draws seven more times its current from the net. Every driver, wire, rail and supply carries the current of sixteen elements. The two elements' polarity latches start in opposite states, because a latch that the first capture flips sees larger pairs than one it confirms (1.9046 against 1.9014 V at tt, VDDH 2.97 V, `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97`); the run stops unless they did, and unless every initial condition held at t = 0. At fast the response latch powers up with q high in both elements whatever its start. That run took 76 s of CPU against about 11 minutes for the sixteen-element bench, and the second element reads the largest pair of the sixteen-element bench to the microvolt (doc/notes/oxide-bench-run-time.md, doc/notes/oxide-bench-latch-start.md). The upset bench uses the same column.
 
 ## Reinforcement sequence
 

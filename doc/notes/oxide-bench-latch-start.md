@@ -16,5 +16,6 @@ The bench simulates two elements, each standing for eight, and starts their latc
 
 - At tt, VDDH 2.97 V (`signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97`), p1 read 1.8 V and 9e-9 V and q read 1.8 V and 3e-8 V. The largest pair is 1.9046 V, vdd against p2 of xe0 at the first capture (5.151 us), against 1.90143 V before. xe1 reads 1.90143 V at 5.952 us, as the sixteen elements did.
 - At fast, VDDH 2.97 V, the polarity latches started opposite (1.95 V and 3e-8 V), but q powered up high in both elements. Copies of that run with 0.3, 1.0 and 1.8 V on qb of xe1 at t = 0 gave the same. The response latch's own asymmetry decides at fast, so there only the state that the circuit picks is simulated, as before. The bench's check therefore judges the polarity latches only.
+- At slow the starts hold only through an operating point that converges, which needed the 10 mohm senses of the design note "Oxide bench: run time". On copies of the slow runs at both ends of VDDH, both latches then started opposite.
 
-The largest pair reads about 3 mV higher at tt. The limit is 1.98 V, so no verdict moves at tt; the fast run still fails the row on out1 against set.
+The largest pair reads about 3 mV higher at tt. The limit is 1.98 V, so no verdict moves at tt. At fast the row still fails on out1 against set (2.04977 V at VDDH 2.97 V in the CI of 03dd666).

@@ -77,7 +77,7 @@ The largest pair is the same node at the same time in each pair of runs. In the 
 
 In the oxide bench every element has the same netlist, the same nets, the same inputs and the same start, so the sixteen elements carried the same waveforms: each printed the same worst pair to the microvolt. Nine tenths of the devices and of the equations were these copies. The bench now includes `benches/oxide_column.spice`, which `benches/oxide_column.tcl` writes from the column netlist (and `tests/oxide/test_oxide_column.tcl` checks is current). It keeps the drivers, clamp, stress gate, wires and isolate capacitor as they are, simulates xe0 and xe1, and stands the other fourteen in as copies:
 
-- Each simulated element reaches each of its eleven shared nets (in1, in2, saen, capture, isolate, stress, safe_h, vdd, vddh, vrail, vss) through a 1 mohm sense resistor, and a voltage-controlled current source across it draws seven more times the element's current from the net. Every driver, wire, rail and supply therefore carries the current of sixteen elements. The copies' currents into the nets of one element add up to zero, so none is left in ground.
+- Each simulated element reaches each of its eleven shared nets (in1, in2, saen, capture, isolate, stress, safe_h, vdd, vddh, vrail, vss) through a 10 mohm sense resistor, and a voltage-controlled current source across it draws seven more times the element's current from the net. Every driver, wire, rail and supply therefore carries the current of sixteen elements. The copies' currents into the nets of one element add up to zero, so none is left in ground.
 - The output of each element that is not simulated follows the simulated element of the same parity, through a transconductance into 1 kohm, and keeps its own 2 fF load.
 - The generator refuses a column whose elements differ in anything but their output net, or whose output nets reach anything but the element and the column's ports.
 - The watch list is written from this column. A sense resistor (named rsense) joins two names of one net, so the pairs keep their names; the list watches xe0 and xe1 and the column blocks.
@@ -91,11 +91,15 @@ What was tried first, on copies of the run folder of the CI of 0adf50b at tt, VD
 | 2 elements, zero-volt senses, current-controlled copies | 30930 | 460663 | 474 s | 1.90457 V (xe0, vdd against p2, 5.151 us) |
 | 2 elements, 1 mohm senses, voltage-controlled copies | 22360 | 71456 | 73 s | 1.90460 V (xe0, vdd against p2, 5.151 us) |
 
-The one-element run had no latch start of its own, and its polarity latch powered up the other way from the sixteen elements', which is how the difference in the largest pair was found. With two elements and zero-volt senses the run took 15 Newton iterations a point and rejected a quarter of its points. A zero-volt source adds its branch current to the unknowns, each of which must converge to within its relative tolerance plus 1 pA, which is the likely cause; the cause was not traced further. With sense resistors no branch current is added, and the run took 3.2 iterations a point, as the sixteen elements did. A 1 mohm resistor drops about 1 uV at 1 mA.
+The one-element run had no latch start of its own, and its polarity latch powered up the other way from the sixteen elements', which is how the difference in the largest pair was found. With two elements and zero-volt senses the run took 15 Newton iterations a point and rejected a quarter of its points. A zero-volt source adds its branch current to the unknowns, each of which must converge to within its relative tolerance plus 1 pA, which is the likely cause; the cause was not traced further. With sense resistors no branch current is added, and the run took 3.2 iterations a point, as the sixteen elements did.
 
-With the 1 mohm senses, xe1, whose latches start as all sixteen did, reads the largest pair of the sixteen-element run to the microvolt (1.90143 V at 5.95173 us). So do the column blocks (capture_in against vss, 1.88589 V), the largest junction forward bias (0.638092 V), the selected drains (2.62715 to 2.63884 V), the start-up peak and the peak current into VDDH (28.359 uA an element). The well reading moved from -0.000289056 to -0.000290843 uA an element, because xe0's latches leak in their other state.
+With the 1 mohm senses of that run, xe1, whose latches start as all sixteen did, reads the largest pair of the sixteen-element run to the microvolt (1.90143 V at 5.95173 us). So do the column blocks (capture_in against vss, 1.88589 V), the largest junction forward bias (0.638092 V), the selected drains (2.62715 to 2.63884 V), the start-up peak and the peak current into VDDH (28.359 uA an element). The well reading moved from -0.000289056 to -0.000290843 uA an element, because xe0's latches leak in their other state.
 
-xe0 reads more: its polarity latch starts the other way, and the first capture flips it (design note "Oxide bench: latches start one way"). `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97` gave 1.9046 V, 0.415638 uA and -0.000291443 uA with 98.7 s of user CPU, against 667 to 724 s a run in the CI of 0adf50b.
+xe0 reads more: its polarity latch starts the other way, and the first capture flips it (design note "Oxide bench: latches start one way").
+
+The 1 mohm senses went into the CI of 03dd666, where the operating point at t = 0 failed at slow at both ends of VDDH: gmin and source stepping failed, ngspice started the transient from its last try, and none of the bench's initial conditions held (h1 of the shifters read -2e-5 V instead of 0.3 V on a copy of the slow run at VDDH 3.63 V). The slow run at 3.63 V then stopped on its polarity latch check, and the slow run at 2.97 V gave a figure from an unintended start. The sixteen-element bench had converged there. With 10 mohm senses (100 S against 1000 S) the operating point converges on copies of all six runs, every initial condition holds, and the polarity latches start opposite at every corner and VDDH end. The bench now stops unless h1 of both simulated elements and p1 of xe0 read their initial values within 10 mV at t = 0. A 10 mohm sense drops about 10 uV at 1 mA.
+
+With the 10 mohm senses, `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97` gave 1.9046 V (xe0), 0.415638 uA and -0.000288319 uA with 75.5 s of user CPU, against 667 to 724 s a run in the CI of 0adf50b. xe1 read 1.90143 V at 5.95173 us, the column blocks 1.88589 V, the selected drains 2.62715 to 2.63883 V and the peak current into VDDH 28.3589 uA an element, as the sixteen elements did; the largest junction forward bias read 0.638082 V at 21.755 us against 0.638092 V at 15.755 us (xgate.rail_low on vdd, an edge that recurs).
 
 The upset bench includes the same column and keeps its own start (both latches as before in every element). `signoff sim signoff/hcipuf.toml upset --corner tt` gave 1.8719 V and 6.5196 ns with 41 s of user CPU, against 1.8719 V and 6.5198 ns in the CI of 0adf50b.
 

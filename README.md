@@ -45,9 +45,9 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | decision_time | at most 3 ns | 2.898 ns | decision, slow | extracted element |
 | energy | at most 200 fJ | 177.6 fJ (worse of the two output polarities) | make energy-schematic, tt | schematic |
 | energy, judged by signoff | at most 200 fJ | 241.0 fJ, open | energy, tt | extracted element |
-| oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.747 V (slow), 2.049 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V | extracted element |
-| start_up | at most 1 uA an element | 0.417 and 0.416 uA (tt), 0.437 and 0.435 uA (slow), 0.390 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V | extracted element |
-| well_forward | at most 1 uA an element | at most -0.0001 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V | extracted element |
+| oxide_safety | at most 1.98 V | 1.905 and 1.905 V (tt), 1.746 and 1.746 V (slow), 2.050 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V, CI of c3ee551 | extracted element |
+| start_up | at most 1 uA an element | 0.416 and 0.414 uA (tt), 0.435 and 0.434 uA (slow), 0.389 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V, CI of c3ee551 | extracted element |
+| well_forward | at most 1 uA an element | at most -0.00013 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V, CI of c3ee551 | extracted element |
 | upset_oxide | at most 1.98 V | 1.872 V (tt), 1.691 V (slow), 1.971 V (fast) | upset, `signoff sim` on 845f2a1 |
 | upset_isolation_order (project row) | at least 0 ns | 6.52 ns (tt), 9.57 ns (slow), 5.26 ns (fast) | upset, `signoff sim` on 845f2a1 | extracted element |
 | error_rate | at most 0.1% | 0% at tt, slow and fast | model, 1600 elements, 100 evaluations at nine points | model fitted on the extracted element |
@@ -159,7 +159,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off with at most two simulations at once, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of c2246da, on an 8-core machine on which other simulations also ran, CI used 231.6 CPU minutes and 3795 s of wall time. The column bench now stops its clock through most of the stress, the oxide bench takes longer steps where no clock runs, and the sign-off runs two simulations at once instead of four (design note "CI over its CPU budget on a slower machine"). A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off with at most two simulations at once, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of c3ee551 with an empty HOME, on an otherwise idle 8-core machine, CI passed with 87.9 CPU minutes (5174 s user, 101 s system) and 2421 s of wall time; on 0adf50b it had needed 165.1 CPU minutes. The oxide and upset benches simulate two of the column's sixteen alike elements and copy their currents for the other fourteen, element_mc takes longer steps on its stress plateau, the column bench stops its clock through most of the stress, the oxide bench takes longer steps where no clock runs, and the sign-off runs two simulations at once (design note "CI over its CPU budget on a slower machine"). CI has not been run on a 2-core machine. A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
 
 ## Column ports
 

@@ -117,9 +117,9 @@ Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C
 | function | 16 of 16 | 16 | 16 and 16 | 16 | extracted | CI |
 | stress_vds_selected | 2.4 to 2.9 V | 2.557 V (fast) | 2.695 to 2.712 V | 2.791 V (slow) | extracted | CI |
 | stress_vds_unselected | at most 0.2 V | 2.9 mV (slow) | 9.5 and 9.9 mV | 16.0 mV (fast) | extracted | CI |
-| oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.902 and 1.902 V | 2.049 V (fast), unmet | extracted | CI |
-| start_up | at most 1 uA an element | 0.388 uA (fast) | 0.417 and 0.416 uA | 0.437 uA (slow) | extracted | CI |
-| well_forward | at most 1 uA an element | -0.00056 uA (fast) | -0.00029 and -0.00034 uA | -0.00013 uA (slow) | extracted | CI |
+| oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.905 and 1.905 V | 2.050 V (fast), unmet | extracted | CI of c3ee551 |
+| start_up | at most 1 uA an element | 0.388 uA (fast) | 0.416 and 0.414 uA | 0.435 uA (slow) | extracted | CI of c3ee551 |
+| well_forward | at most 1 uA an element | -0.00064 uA (fast) | -0.00029 and -0.00033 uA | -0.00014 uA (slow) | extracted | CI of c3ee551 |
 | upset_oxide | at most 1.98 V | 1.691 V (slow) | 1.872 V | 1.971 V (fast) | extracted | bench runs, 845f2a1 |
 | upset_isolation_order | at least 0 ns | 5.26 ns (fast) | 6.52 ns | 9.57 ns (slow) | extracted | bench runs, 845f2a1 |
 | error_rate | at most 0.1 % | 0 % | 0 % | 0 % | model | CI |

@@ -35,3 +35,30 @@ Three ways that were tried and left out:
 - The bypass option was not given to the oxide bench, whose largest pair is read where devices move fastest.
 
 No row, corner, VDDH end, sample or fault was dropped, and no tolerance of the oxide bench was loosened.
+
+## Second cut
+
+The CI of 0adf50b (clean clone, empty HOME, otherwise idle 8-core machine) still needed 165.1 CPU minutes (9780 s user, 128 s system, 4763 s wall). A profile of the oxide run at tt, VDDH 2.97 V (time points per stretch of its timeline, from a copy of its run folder) showed no one stretch left to shorten: each firing with its pace burst and rail rise took about 1780 points, the evaluation 1580, the VDD return and its power-on reset check 1420, and the rail waits only about 110 each. What remained was the size of the circuit: sixteen copies of the same element.
+
+- The oxide and upset benches simulate two of the column's sixteen alike elements and copy their currents into every shared net for the other fourteen, through 10 mohm senses (design note "Oxide bench: run time"). In the oxide bench the two polarity latches start in opposite states, which found a larger pair at tt than the sixteen alike elements had shown (design note "Oxide bench: latches start one way").
+- element_mc keeps a 12.5 GHz pace burst, which holds its step near 20 ps, through the first 30 ns (the capture firing and the normal firing) and then lets the step grow to 250 ps on the stress plateau. On copies of six sample folders of the CI of 0adf50b, the offsets, capture and offset after aging read the same and dvth moved by at most 0.001 mV (149.058 against 149.057 mV in sample 1), while a sample took 7.1 to 9.3 s of CPU instead of 11.5 to 16.0 s (both run side by side). `signoff sim -j 2 signoff/hcipuf.toml element_mc --corner tt` gave offset_sigma 19.83689 mV and 64 of 64 captures, as before, with 533 s of user CPU.
+
+The CI of c3ee551 (clean clone, empty HOME, otherwise idle 8-core machine) passed with 87.9 CPU minutes (5174 s user, 101 s system) and 2421 s of wall time, SIGNOFF OPEN for the column on the same three open items as before and SIGNOFF PASS for the element. Its run folders give:
+
+| Bench | Runs | Seconds, CI of 0adf50b | Seconds, CI of c3ee551 |
+|---|---|---|---|
+| oxide | 6 | 4156 | 497 |
+| column | 6 | about 1270 | 1546 |
+| element_mc | 64 | 859 | 462 |
+| model | 3 | 358 | 334 |
+| energy | 1 | 325 | 247 |
+| upset | 3 | 178 | 26 |
+| flow | 1 | 164 | 178 |
+| systematic | 1 | 67 | 67 |
+| logic | 1 | 26 | 27 |
+
+The spec check took 1740 s of wall time and the planted faults 393 s. The column bench is now the largest part; its six runs read 203 to 283 s each, more than the 199 to 234 s of the CI of 0adf50b on the same deck, which is the spread between runs on this machine. A 2-core machine runs two simulations at once, as this CI did, so its wall time should be near this CI's 2421 s if its cores are as fast; CI has not been run on such a machine.
+
+The CI of 03dd666, between the two, used 1 mohm senses and failed: the operating point at t = 0 did not converge at slow, and the oxide run at slow, VDDH 3.63 V, stopped on its latch check. It needed 89.8 CPU minutes and 2540 s of wall time.
+
+No row, corner, VDDH end, sample or fault was dropped, and no tolerance of a bench was loosened.

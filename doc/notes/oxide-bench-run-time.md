@@ -101,7 +101,7 @@ The 1 mohm senses went into the CI of 03dd666, where the operating point at t = 
 
 With the 10 mohm senses, `signoff sim signoff/hcipuf.toml oxide --corner tt --at vddh=2.97` gave 1.9046 V (xe0), 0.415638 uA and -0.000288319 uA with 75.5 s of user CPU, against 667 to 724 s a run in the CI of 0adf50b. xe1 read 1.90143 V at 5.95173 us, the column blocks 1.88589 V, the selected drains 2.62715 to 2.63883 V and the peak current into VDDH 28.3589 uA an element, as the sixteen elements did; the largest junction forward bias read 0.638082 V at 21.755 us against 0.638092 V at 15.755 us (xgate.rail_low on vdd, an edge that recurs).
 
-The upset bench includes the same column and keeps its own start (both latches as before in every element). `signoff sim signoff/hcipuf.toml upset --corner tt` gave 1.8719 V and 6.5196 ns with 41 s of user CPU, against 1.8719 V and 6.5198 ns in the CI of 0adf50b.
+The upset bench includes the same column and keeps its own start (both latches as before in every element). `signoff sim signoff/hcipuf.toml upset --corner tt` gave 1.8719 V and 6.5196 ns with 41 s of user CPU with the 1 mohm senses, against 1.8719 V and 6.5198 ns in the CI of 0adf50b. The CI of c3ee551, with 10 mohm senses, read 1.8719, 1.69076 and 1.9714 V and 6.5198, 9.5668 and 5.2611 ns at tt, slow and fast, the figures of the CI of 0adf50b to within 0.1 ps.
 
 ngspice's bypass option was also tried on the sixteen-element bench, on copies of the same run folders at tt and fast: after 33 CPU minutes the runs had reached 21.9 and 22.0 of their 22.45 us, against about 10 minutes for a whole run without it, and they were stopped there.
 

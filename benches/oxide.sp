@@ -220,6 +220,10 @@ let missing = -1e30
 * They hold only through an operating point that converged. With a failed one
 * ngspice starts from its last try, and the shifters and latches would not
 * start as the bench means them to.
+* A vector that is missing leaves its reading at the missing value.
+let start_h1_a = missing
+let start_h1_b = missing
+let start_p1_a = missing
 let start_h1_a = v(xcol.xe0.xcell.h1)[0]
 let start_h1_b = v(xcol.xe1.xcell.h1)[0]
 let start_p1_a = v(xcol.xe0.xcell.p1)[0]

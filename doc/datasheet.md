@@ -126,7 +126,7 @@ Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C
 | zero_errors (stretch) | 0 % | 0 % | 0 % | 0 %, met | model | CI |
 | model_agreement | at most 3 mV | 0.68 mV (slow) | 1.30 mV | 1.34 mV (fast) | model against extracted | CI |
 
-The column rows ran two mismatch samples at each corner. The reinforcement is made at 25 C, while the corners run the stress at their own temperature. The stress crossings run element_mc at ff, 1.95 V, 25 C and at ss, 1.6 V, 25 C, each at both ends of VDDH, and give a selected Vds of 2.530 to 2.551 V (ff) and 2.735 to 2.740 V (ss), with the unselected Vds at most 17.0 mV. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward and upset_oxide are the project's own rows. upset_oxide drops isolate_in in the middle of a stress with the rail up and judges every thin-oxide pair from 5 ns before that upset to the end of the release. At fast it misses by 2 mV, on the select output of the stressed side as the held isolate falls, an element pair that stands open with oxide_safety. The stressed side's x stays within 20 mV, and its isolation gate rises 4.3 ns (fast) to 7.5 ns (slow) after the stress gate reports the rail down. It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH.
+The column rows ran two mismatch samples at each corner. The reinforcement is made at 25 C, while the corners run the stress at their own temperature. The stress crossings run element_mc at ff, 1.95 V, 25 C and at ss, 1.6 V, 25 C, each at both ends of VDDH, and give a selected Vds of 2.530 to 2.551 V (ff) and 2.735 to 2.740 V (ss), with the unselected Vds at most 17.0 mV. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward and upset_oxide are the project's own rows. upset_oxide drops isolate_in in the middle of a stress with the rail up and judges every thin-oxide pair from 5 ns before that upset to the end of the release. Its largest pair is 1.971 V at fast, the bench's own rail_on buffer; with a buf_8 driving isolate the select output of the stressed side had reached 1.982 V as the held isolate fell, and the buf_2 with 200 fF of thick gate on the line now drives it. The stressed side's x stays within 20.3 mV, and its isolation gate rises 5.26 ns (fast) to 9.57 ns (slow) after the stress gate reports the rail down (the CI of ea9478d). It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH.
 
 Rows judged at one corner:
 

@@ -159,7 +159,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off with at most two simulations at once, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of c3ee551 with an empty HOME, on an otherwise idle 8-core machine, CI passed with 87.9 CPU minutes (5174 s user, 101 s system) and 2421 s of wall time; on 0adf50b it had needed 165.1 CPU minutes. The oxide and upset benches simulate two of the column's sixteen alike elements and copy their currents for the other fourteen, element_mc takes longer steps on its stress plateau, the column bench stops its clock through most of the stress, the oxide bench takes longer steps where no clock runs, and the sign-off runs two simulations at once (design note "CI over its CPU budget on a slower machine"). CI has not been run on a 2-core machine. A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off with at most two simulations at once, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of c3ee551 with an empty HOME, on an otherwise idle 8-core machine, CI passed with 87.9 CPU minutes (5174 s user, 101 s system) and 2421 s of wall time; on 0adf50b it had needed 165.1 CPU minutes. A clean clone of ea9478d, whose changes leave every figure the same, passed with 89.6 CPU minutes (5271 s user, 104 s system) and 2461 s while other simulations ran beside it. The oxide and upset benches simulate two of the column's sixteen alike elements and copy their currents for the other fourteen, element_mc takes longer steps on its stress plateau, the column bench stops its clock through most of the stress, the oxide bench takes longer steps where no clock runs, and the sign-off runs two simulations at once (design note "CI over its CPU budget on a slower machine"). CI has not been run on a 2-core machine. A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
 
 ## Column ports
 

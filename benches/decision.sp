@@ -1,8 +1,10 @@
-* Element decision time, 5 mV input, 10 fF load
+* Element decision time on the column's saen path, 5 mV input, 10 fF load
 
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 .include "../cells/hcisa_cell.spice"
+.include "../column/hcipuf_drivers.spice"
+.include "../column/hcipuf_column_wires.spice"
 .param vdd=1.8 vddh=3.3 vstress=2.8
 
 * Supplies
@@ -13,20 +15,45 @@ vsafe safe_h 0 0
 
 * Inputs at mid-rail through 1 kohm
 * The difference flips sign during each reset, so out moves in both directions.
+* in1 and in2 are shared by the sixteen elements, as in the column.
 vcm cm 0 {vdd/2}
 vdiff1 a1 cm pwl(0 -2.5m 8n -2.5m 8.1n 2.5m 18n 2.5m 18.1n -2.5m)
 vdiff2 a2 cm pwl(0 2.5m 8n 2.5m 8.1n -2.5m 18n -2.5m 18.1n 2.5m)
 r1 a1 in1 1k
 r2 a2 in2 1k
 
-* Clock through 50 ohm and a kit buffer
+* Clock through 50 ohm and the sequencer's saen buffer
+* A kit buf_2 stands for the sequencer output, as in the column bench.
 vclk clk_src 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 12n 0 12.1n {vdd} 17n {vdd} 17.1n 0
 + 22n 0 22.1n {vdd} 27n {vdd})
 rclk clk_src clk 50
-xsaen clk 0 0 vdd vdd saen sky130_fd_sc_hd__buf_2
+xsequencer clk 0 0 vdd vdd saen_in sky130_fd_sc_hd__buf_2
 
-* Element
-xcell in1 in2 saen 0 0 0 safe_h out vdd vddh vrail 0 hcisa_cell
+* Column drivers and lines
+* The other drivers stay in normal mode, with the rail down and power_good
+* high. The element's capture, isolate and stress sit at ground, which holds
+* its keepers and write stacks off at least as firmly as the column's quiet
+* lines do.
+xdrivers saen_in 0 0 0 0 vdd saen_drive capture_drive isolate_drive stress_drive vdd 0 hcipuf_drivers
+xwires saen_drive saen capture_drive capture isolate_drive isolate stress_drive stress
++ safe_h safe_h vrail vrail 0 hcipuf_column_wires
+
+* Element with the loads of the other fifteen
+* Simulate one element and draw fifteen times its current from saen, in1 and
+* in2. The column's sixteen elements hang on the far end of the saen line and
+* share the inputs, so with no mismatch drawn they carry the same currents.
+* Each net reaches the element through 10 mohm, and a transconductance of
+* 15/10 mohm across it draws the copies' current into ground. Sixteen
+* simulated elements gave the same decision time within 0.2 ps at slow on the
+* extracted element, for 18 times the CPU time (design note "Decision bench:
+* the column's saen path").
+xcell in1_cell in2_cell saen_cell 0 0 0 safe_h out vdd vddh vrail 0 hcisa_cell
+rsense_saen saen saen_cell 10m
+gcopy_saen saen 0 saen saen_cell 1500
+rsense_in1 in1 in1_cell 10m
+gcopy_in1 in1 0 in1 in1_cell 1500
+rsense_in2 in2 in2_cell 10m
+gcopy_in2 in2 0 in2 in2_cell 1500
 cload out 0 10f
 
 .control
@@ -34,8 +61,11 @@ set num_threads=1
 save v(saen) v(out) v(vdd)
 tran 5p 27n 0 20p
 let half = v(vdd)[0]/2
+let low = v(vdd)[0]/10
+let high = 9*v(vdd)[0]/10
 
 * Decision to a high and to a low result
+* Both are timed from saen at the elements, the far end of the line.
 let rise_s = -1
 let fall_s = -1
 meas tran rise_s trig v(saen) val=$&half td=21n rise=1 targ v(out) val=$&half td=21n rise=1
@@ -44,12 +74,28 @@ if rise_s < 0 or fall_s < 0
   echo "error: output did not resolve in both directions"
   quit 1
 end
+
+* Time the saen edges that start both decisions, 10 to 90 percent
+let edge1_s = -1
+let edge2_s = -1
+meas tran edge1_s trig v(saen) val=$&low td=11n rise=1 targ v(saen) val=$&high td=11n rise=1
+meas tran edge2_s trig v(saen) val=$&low td=21n rise=1 targ v(saen) val=$&high td=21n rise=1
+if edge1_s <= 0 or edge2_s <= 0
+  echo "error: saen did not rise before both decisions"
+  quit 1
+end
+
 let rise_ns = rise_s*1e9
 let fall_ns = fall_s*1e9
 let decision_ns = rise_ns
 if fall_ns > rise_ns
   let decision_ns = fall_ns
 end
+let saen_edge_ps = edge1_s*1e12
+if edge2_s > edge1_s
+  let saen_edge_ps = edge2_s*1e12
+end
+echo "saen_edge_ps = $&saen_edge_ps"
 echo "decision_rise_ns = $&rise_ns"
 echo "decision_fall_ns = $&fall_ns"
 echo "decision_ns = $&decision_ns"

@@ -5,23 +5,54 @@ source [file join [file dirname [file normalize [info script]]] bench_stubs.tcl]
 set build [file join $root build tests element_benches decision]
 file mkdir $build
 
-# Run the decision deck on a stub cell
-proc run_case {name values {changes {}}} {
+# Run the decision deck on a stub cell and stub column drivers
+# column_changes edit the driver and wire stubs as write_cell edits the cell.
+proc run_case {name values {changes {}} {column_changes {}}} {
     global build cases
     set folder [file join $build $name]
     file mkdir $folder
     write_params [file join $folder params.spice] $values
     write_cell [file join $folder cell.spice] $changes
+    set handle [open [file join $cases column_stub.spice]]
+    set column [read $handle]
+    close $handle
+    foreach {pattern replacement} $column_changes {
+        if {[regsub -all -line $pattern $column $replacement column] == 0} {
+            error "column stub change $pattern matched nothing"
+        }
+    }
+    set handle [open [file join $folder column.spice] w]
+    puts -nonewline $handle $column
+    close $handle
     stub_deck decision [file join $folder decision.sp] [list \
         {^\.lib "/opt/pdk/.*$} {.include "params.spice"} \
         {^\.include "/opt/pdk/.*sky130_fd_sc_hd\.spice"$} ".include \"[file join $cases kit_stub.spice]\"" \
-        {^\.include "\.\./cells/hcisa_cell\.spice"$} {.include "cell.spice"}]
+        {^\.include "\.\./cells/hcisa_cell\.spice"$} {.include "cell.spice"} \
+        {^\.include "\.\./column/hcipuf_drivers\.spice"$} {.include "column.spice"} \
+        {^\.include "\.\./column/hcipuf_column_wires\.spice"$} "* wires in the driver stub"]
     return [run_deck [file join $folder decision.sp]]
 }
 
 proc no_figures {output} {
     return [expr {[llength [concat [figure $output decision_ns] [figure $output decision_rise_ns] \
-                                   [figure $output decision_fall_ns]]] == 0}]
+                                   [figure $output decision_fall_ns] [figure $output saen_edge_ps]]] == 0}]
+}
+
+# Find when a linear ramp of length ramp through an RC of tau first reaches level
+# Both in ps, the level a share of the step.
+proc rc_ramp_time {tau ramp level} {
+    set lo 0.0
+    set hi [expr {$ramp + 20.0 * $tau}]
+    for {set i 0} {$i < 60} {incr i} {
+        set t [expr {($lo + $hi) / 2}]
+        if {$t <= $ramp} {
+            set v [expr {($t - $tau * (1 - exp(-$t / $tau))) / $ramp}]
+        } else {
+            set v [expr {1 - $tau / $ramp * (exp($ramp / $tau) - 1) * exp(-$t / $tau)}]
+        }
+        if {$v < $level} { set lo $t } else { set hi $t }
+    }
+    return $lo
 }
 
 # Check the rise and fall delays in both orders
@@ -39,8 +70,45 @@ foreach {name rise fall} {rise_worse 0.84 0.37 fall_worse 0.41 0.79} {
         "is [figure $output decision_fall_ns]"
     expect "decision_ns" [near [figure $output decision_ns] [list $worst] 0.02] \
         "is [figure $output decision_ns], not $worst"
+    expect "saen_edge_ps" [near [figure $output saen_edge_ps] {80} 5] \
+        "is [figure $output saen_edge_ps], not the clock's 80 ps"
     end_case
 }
+
+# Check that saen carries sixteen elements, and the slower edge is printed
+# Each stub element holds 10 fF on saen, and the stub line is 1 kohm for one
+# saen edge and 2 kohm for the other, so the edges at the elements are the
+# 100 ps clock ramp through 160 and 320 ps. One element alone would give 10
+# and 20 ps, and thirty-one 310 and 620 ps.
+set edge [expr {[rc_ramp_time 320.0 100.0 0.9] - [rc_ramp_time 320.0 100.0 0.1]}]
+foreach {name first second} {second_slower 1k 2k first_slower 2k 1k} {
+    begin_case decision "saen line of $first then $second into 16 elements of 10 fF"
+    set line "bline saen_drive saen i=v(saen_drive, saen)/(time < 15n ? $first : $second)"
+    lassign [run_case saen_$name {} {{^\.ends} "csaen saen vss 10f\n.ends"} \
+                 [list {^rsaen saen_drive saen 1$} $line]] code output
+    expect "exit code" [expr {$code == 0}] "is $code"
+    expect "saen_edge_ps" [near [figure $output saen_edge_ps] [list $edge] 15] \
+        "is [figure $output saen_edge_ps], not [format %.1f $edge]"
+    end_case
+}
+
+# Check that the inputs carry sixteen elements
+# 160 kohm from each input of a stub element to ground, sixteen times over,
+# loads each 1 kohm source with 10 kohm, so the 5 mV difference reaches the
+# elements as 4.545 mV. A trip point of 4.5 mV still resolves both ways and
+# one of 4.6 mV does not. One element alone would leave 4.97 mV.
+set loads {{^\.ends} "rload1 in1 vss 160k\nrload2 in2 vss 160k\n.ends"}
+begin_case decision "inputs loaded by 16 elements, trip point 4.5 mV"
+lassign [run_case input_load_inside {stub_offset_mv 4.5 stub_rise_ns 0.5 stub_fall_ns 0.6} $loads] code output
+expect "exit code" [expr {$code == 0}] "is $code"
+expect "decision_ns" [near [figure $output decision_ns] {0.6} 0.02] "is [figure $output decision_ns]"
+end_case
+
+begin_case decision "inputs loaded by 16 elements, trip point 4.6 mV"
+lassign [run_case input_load_outside {stub_offset_mv 4.6 stub_rise_ns 0.5 stub_fall_ns 0.6} $loads] code output
+expect "exit code" [expr {$code != 0}] "is 0"
+expect "no figures" [no_figures $output]
+end_case
 
 # Check the input difference
 # A trip point of 4.5 mV still resolves both ways under +-5 mV, while one of
@@ -72,6 +140,12 @@ end_case
 
 begin_case decision "output net misnamed"
 lassign [run_case misnamed {} {{^bout out } {bout response }}] code output
+expect "exit code" [expr {$code != 0}] "is 0"
+expect "no figures" [no_figures $output]
+end_case
+
+begin_case decision "saen line open"
+lassign [run_case saen_open {} {} {{^rsaen saen_drive saen 1$} {rsaen saen_drive saen_open 1}}] code output
 expect "exit code" [expr {$code != 0}] "is 0"
 expect "no figures" [no_figures $output]
 end_case

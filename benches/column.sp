@@ -101,11 +101,12 @@ set num_threads=1
 set xtrtol=7
 
 * Save the nodes the figures need
-save v(busy) v(valid) v(in1) v(in2) v(xcol.vrail) i(vvdd)
+save v(busy) v(valid) v(capture) v(in1) v(in2) v(xcol.vrail) i(vvdd)
 let i = 0
 while i lt 16
   set e = "$&i"
-  save v(resp{$e}) v(xcol.xe{$e}.xcell.p1) v(xcol.xe{$e}.xcell.tail)
+  save v(resp{$e}) v(out{$e}) v(xcol.xe{$e}.xcell.out1) v(xcol.xe{$e}.xcell.out2)
+  save v(xcol.xe{$e}.xcell.p1) v(xcol.xe{$e}.xcell.tail)
   save v(xcol.xe{$e}.xcell.d1) v(xcol.xe{$e}.xcell.d2)
   save v(xcol.xe{$e}.gate1) v(xcol.xe{$e}.gate2)
   let i = i + 1
@@ -146,6 +147,18 @@ if read_done eq missing
   let complete = 0
   echo "column: no evaluation after the reinforcement"
 end
+
+* Find the reinforcement's firing
+* capture rises two cycles after saen, while the firing that it latches holds.
+let capture_on = missing
+meas tran capture_on when v(capture)=$&vhalf rise=1
+if capture_on eq missing
+  let capture_on = 0
+  let complete = 0
+  echo "column: capture never rose"
+end
+
+* Take the middle half of the stress window
 let window_from = rail_up + (rail_down - rail_up)/4
 let window_to = rail_down - (rail_down - rail_up)/4
 let stress_us = (rail_down - rail_up)*1e6
@@ -214,6 +227,37 @@ while i lt 16
   let p1 = polarity gt vhalf
   let bit = bit gt vhalf
   let response[i] = bit
+
+  * Read the reinforcement's firing
+  * The input device on the side whose output stayed high lost it.
+  let fired = missing
+  let out1_fired = missing
+  let out2_fired = missing
+  meas tran fired find v(out{$e}) at=$&capture_on
+  meas tran out1_fired find v(xcol.xe{$e}.xcell.out1) at=$&capture_on
+  meas tran out2_fired find v(xcol.xe{$e}.xcell.out2) at=$&capture_on
+  if fired eq missing | out1_fired eq missing | out2_fired eq missing
+    let complete = 0
+    echo "column: xe{$e} has no output or latch side at the reinforcement's firing"
+    let fired = 0
+    let out1_fired = 0
+    let out2_fired = 0
+  end
+  let fired = fired gt vhalf
+  let lost = 0
+  setcs loser = "neither"
+  if out1_fired gt vhalf
+    if out2_fired lt vhalf
+      let lost = 1
+      setcs loser = "N1"
+    end
+  end
+  if out2_fired gt vhalf
+    if out1_fired lt vhalf
+      let lost = 2
+      setcs loser = "N2"
+    end
+  end
 
   * Average each side over the middle of the stress window
   let vds1_avg = missing
@@ -304,7 +348,9 @@ while i lt 16
     let after_min_element = i
   end
 
-  * Count the element when the losing device was stressed and reads back
+  * Count the element when the firing's loser was stressed and its bit reads back
+  * The captured polarity p1 is printed but not used, so a latch that captures
+  * the wrong side cannot make its element count.
   setcs stressed = "none"
   if side eq 1
     setcs stressed = "N1"
@@ -316,13 +362,15 @@ while i lt 16
     setcs stressed = "both"
   end
   setcs verdict = "not reinforced"
-  let lost = 2 - p1
-  if side eq lost
-    if bit eq p1
-      let reinforced = reinforced + 1
-      setcs verdict = "reinforced"
+  if lost gt 0
+    if side eq lost
+      if bit eq fired
+        let reinforced = reinforced + 1
+        setcs verdict = "reinforced"
+      end
     end
   end
+  echo "firing of xe{$e}: read $&fired, lost $loser"
   echo "xe{$e}: p1 $&p1, stressed $stressed, read $&bit, dVth $&dvth_mv mV, offset before $before, after $after, $verdict"
   let i = i + 1
 end

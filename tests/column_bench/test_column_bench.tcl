@@ -14,14 +14,22 @@ set busy_end 3075.5
 set read_load 3105.5
 set rail_up 1106.0
 set rail_down 3028.0
+set capture_from 1075.5
+set capture_to 1085.5
+set firing_from 1056.0
+set firing_to 1100.0
 set vdd 1.8
 
 # Describe one element
 # side is the stressed side, selected and unselected the Vds in the middle of
 # the stress window, flip the first staircase step that reads 0 (31 for none).
-proc element {p1 side selected unselected flip bit shift} {
+# fired is the bit of the reinforcement's firing and lost the side whose output
+# stayed high in it (0 for both high). Both follow p1 unless given.
+proc element {p1 side selected unselected flip bit shift {fired ""} {lost ""}} {
+    if {$fired eq ""} { set fired $p1 }
+    if {$lost eq ""} { set lost [expr {2 - $p1}] }
     return [dict create p1 $p1 side $side selected $selected unselected $unselected \
-                flip $flip bit $bit shift $shift]
+                flip $flip bit $bit shift $shift fired $fired lost $lost]
 }
 
 # Build a PWL that holds each value from its time on, with 0.1 ns edges
@@ -40,10 +48,12 @@ proc steps {pairs} {
 }
 
 # Write the stubs of one case
-# Outside the middle of the stress window the drains carry other values, so
-# a measure that strays from the window changes the figures.
+# Outside the middle of the stress window the drains carry other values, and
+# outside the reinforcement's firing the outputs carry the opposite ones, so
+# a measure that strays from its window changes the figures.
 proc write_stubs {path elements options} {
     global first_load step start_load busy_end read_load rail_up rail_down vdd
+    global capture_from capture_to firing_from firing_to
     set text "* Column bench stubs\n.param vdd=$vdd vddh=3.3 vstress=2.8\n\n"
     set edge_in [expr {$rail_up + 400}]
     set edge_out [expr {$rail_down - 400}]
@@ -69,8 +79,17 @@ proc write_stubs {path elements options} {
         if {[dict exists $options garble] && [dict get $options garble] == $i} {
             set polarity pol1
         }
+        set side1 out1
+        if {[dict exists $options garble_out1] && [dict get $options garble_out1] == $i} {
+            set side1 outa1
+        }
+        set lost [dict get $e lost]
+        set high1 [expr {$lost != 2 ? $vdd : 0}]
+        set high2 [expr {$lost != 1 ? $vdd : 0}]
         append text ".subckt stub_cell$i vss\n"
         append text "vp1 $polarity vss [expr {[dict get $e p1] * $vdd}]\n"
+        append text "vout1 $side1 vss [steps [list 0 $high2 $firing_from $high1 $firing_to $high2]]\n"
+        append text "vout2 out2 vss [steps [list 0 $high1 $firing_from $high2 $firing_to $high1]]\n"
         append text "vtail tail vss 0.02\n"
         append text "vd1 d1 tail $drain1\n"
         append text "vd2 d2 tail $drain2\n"
@@ -91,8 +110,10 @@ proc write_stubs {path elements options} {
     if {[dict exists $options no_rail]} { set rail_high 0 }
     append text "vrail vrail vss [steps [list 0 0 $rail_up $rail_high $rail_down 0]]\n"
     for {set i 0} {$i < 16} {incr i} {
+        set fired [expr {[dict get [lindex $elements $i] fired] * $vdd}]
+        set other [expr {$vdd - $fired}]
         append text "xe$i in1 in2 vss stub_element$i\n"
-        append text "rout$i out$i vss 1k\n"
+        append text "vout$i out$i vss [steps [list 0 $other $firing_from $fired $firing_to $other]]\n"
     }
     foreach net {saen capture isolate stress rail_on power_good} {
         append text "r$net $net vss 1k\n"
@@ -129,8 +150,13 @@ proc write_stubs {path elements options} {
     } else {
         append text "vbusy busy vss [steps [list 0 0 $start_load $vdd $busy_end 0]]\n"
     }
-    foreach net {saen capture isolate stress rail_on} {
+    foreach net {saen isolate stress rail_on} {
         append text "r$net $net vss 1k\n"
+    }
+    if {[dict exists $options no_capture]} {
+        append text "rcapture capture vss 1k\n"
+    } else {
+        append text "vcapture capture vss [steps [list 0 0 $capture_from $vdd $capture_to 0]]\n"
     }
     append text ".ends\n"
 
@@ -199,9 +225,13 @@ proc near {values wanted tolerance} {
 }
 
 # Known column
-# Two elements fail, one stressed on the winning side and one reading back the
-# wrong bit. The worst selected and unselected Vds sit on different elements,
-# and the largest unselected magnitude is negative.
+# Four elements fail: xe5 stressed on the winning side, xe9 reading back the
+# wrong bit, xe6 whose firing left both outputs high, and xe11 whose latch
+# captured the winner, so that its stressed side and read bit agree with p1
+# but not with the firing. xe13 captured the winner too in p1 but was stressed
+# on the firing's loser and reads its bit back, so it counts. The worst
+# selected and unselected Vds sit on different elements, and the largest
+# unselected magnitude is negative.
 proc known_column {} {
     set elements {}
     for {set i 0} {$i < 16} {incr i} {
@@ -217,6 +247,9 @@ proc known_column {} {
     lset elements 9 [element 1 1 2.60 0.01 19 0 0.158]
     lset elements 0 [element 0 2 2.60 0.01 0 0 0.158]
     lset elements 15 [element 1 1 2.60 0.01 31 1 0.158]
+    lset elements 6 [element 0 2 2.60 0.01 16 0 0.158 0 0]
+    lset elements 11 [element 0 2 2.60 0.01 21 0 0.158 1 1]
+    lset elements 13 [element 0 1 2.60 0.01 23 1 0.158 1 1]
     return $elements
 }
 
@@ -231,7 +264,7 @@ proc response_word {elements} {
 puts "column_bench: known column"
 set elements [known_column]
 set output [run_case known $elements]
-expect "reinforced_bits is 14" [near [figure $output reinforced_bits] {14} 0]
+expect "reinforced_bits is 12" [near [figure $output reinforced_bits] {12} 0]
 expect "vds_selected is 2.50 and 2.65 V" [near [figure $output vds_selected] {2.50 2.65} 0.001]
 expect "vds_unselected is 0.15 V" [near [figure $output vds_unselected] {0.15} 0.001]
 expect "response word [response_word $elements]" \
@@ -240,8 +273,15 @@ expect "xe7 offset moves up by dVth" \
     [regexp -line {^xe7: p1 1, stressed N1, read 1, dVth 158 mV, offset before -6 mV, after 152 mV, reinforced$} $output]
 expect "xe12 offset moves down by dVth" \
     [regexp -line {^xe12: p1 0, stressed N2, read 0, dVth 158 mV, offset before 2 mV, after -156 mV, reinforced$} $output]
+expect "xe7 lost N1 and read 1 in its firing" [regexp -line {^firing of xe7: read 1, lost N1$} $output]
+expect "xe12 lost N2 and read 0 in its firing" [regexp -line {^firing of xe12: read 0, lost N2$} $output]
 expect "xe5 stressed on the winning side" [regexp -line {^xe5: .*stressed N2, .*, not reinforced$} $output]
 expect "xe9 reads back the wrong bit" [regexp -line {^xe9: .*read 0, .*, not reinforced$} $output]
+expect "xe6 firing left both outputs high" [regexp -line {^firing of xe6: read 0, lost neither$} $output]
+expect "xe6 not reinforced" [regexp -line {^xe6: p1 0, stressed N2, read 0, .*, not reinforced$} $output]
+expect "xe11 firing lost N1" [regexp -line {^firing of xe11: read 1, lost N1$} $output]
+expect "xe11 captured the winner" [regexp -line {^xe11: p1 0, stressed N2, read 0, .*, not reinforced$} $output]
+expect "xe13 counts against its p1" [regexp -line {^xe13: p1 0, stressed N1, read 1, .*, reinforced$} $output]
 expect "xe0 offset below the staircase" [regexp -line {^xe0: .*offset before below -60 mV} $output]
 expect "xe15 offset above the staircase" [regexp -line {^xe15: .*offset before above 60 mV} $output]
 expect "VDD draws 10 uA an element during stress" \
@@ -251,7 +291,8 @@ expect "smallest offset after stress is 124 mV at xe14" \
 
 puts "column_bench: known column in reverse order"
 set output [run_case reversed [lreverse $elements]]
-expect "reinforced_bits is 14" [near [figure $output reinforced_bits] {14} 0]
+expect "reinforced_bits is 12" [near [figure $output reinforced_bits] {12} 0]
+expect "xe4 captured the winner" [regexp -line {^xe4: p1 0, stressed N2, read 0, .*, not reinforced$} $output]
 expect "vds_selected is 2.50 and 2.65 V" [near [figure $output vds_selected] {2.50 2.65} 0.001]
 expect "vds_unselected is 0.15 V" [near [figure $output vds_unselected] {0.15} 0.001]
 expect "smallest offset after stress is 124 mV at xe1" \
@@ -270,6 +311,19 @@ expect "the deck reports the missing signal" [regexp -line {^Error: the column b
 puts "column_bench: polarity net of xe4 misnamed"
 set output [run_case garbled $elements {garble 4}]
 expect "no figures" [expr {[llength [figure $output reinforced_bits]] == 0 && [llength [figure $output vds_selected]] == 0}]
+expect "the deck reports the missing signal" [regexp -line {^Error: the column bench is missing a signal} $output]
+
+puts "column_bench: capture never rises"
+set output [run_case no_capture $elements {no_capture 1}]
+expect "no figures" [expr {[llength [figure $output reinforced_bits]] == 0 && [llength [figure $output vds_selected]] == 0}]
+expect "the deck reports the missing capture" [regexp -line {^column: capture never rose$} $output]
+expect "the deck reports the missing signal" [regexp -line {^Error: the column bench is missing a signal} $output]
+
+puts "column_bench: output net out1 of xe4 misnamed"
+set output [run_case garbled_out1 $elements {garble_out1 4}]
+expect "no figures" [expr {[llength [figure $output reinforced_bits]] == 0 && [llength [figure $output vds_selected]] == 0}]
+expect "the deck reports the missing reading" \
+    [regexp -line {^column: xe4 has no output or latch side at the reinforcement's firing$} $output]
 expect "the deck reports the missing signal" [regexp -line {^Error: the column bench is missing a signal} $output]
 
 if {$failures} {

@@ -35,7 +35,8 @@ proc run_case {name values {changes {}} {column_changes {}}} {
 
 proc no_figures {output} {
     return [expr {[llength [concat [figure $output decision_ns] [figure $output decision_rise_ns] \
-                                   [figure $output decision_fall_ns] [figure $output saen_edge_ps]]] == 0}]
+                                   [figure $output decision_fall_ns] [figure $output saen_edge_ps] \
+                                   [figure $output input_difference_mv]]] == 0}]
 }
 
 # Find when a linear ramp of length ramp through an RC of tau first reaches level
@@ -83,7 +84,7 @@ foreach {name rise fall} {rise_worse 0.84 0.37 fall_worse 0.41 0.79} {
 set edge [expr {[rc_ramp_time 320.0 100.0 0.9] - [rc_ramp_time 320.0 100.0 0.1]}]
 foreach {name first second} {second_slower 1k 2k first_slower 2k 1k} {
     begin_case decision "saen line of $first then $second into 16 elements of 10 fF"
-    set line "bline saen_drive saen i=v(saen_drive, saen)/(time < 15n ? $first : $second)"
+    set line "bline saen_drive saen i=v(saen_drive, saen)/(time < 30n ? $first : $second)"
     lassign [run_case saen_$name {} {{^\.ends} "csaen saen vss 10f\n.ends"} \
                  [list {^rsaen saen_drive saen 1$} $line]] code output
     expect "exit code" [expr {$code == 0}] "is $code"
@@ -93,22 +94,25 @@ foreach {name first second} {second_slower 1k 2k first_slower 2k 1k} {
 }
 
 # Check that the inputs carry sixteen elements
-# 160 kohm from each input of a stub element to ground, sixteen times over,
-# loads each 1 kohm source with 10 kohm, so the 5 mV difference reaches the
-# elements as 4.545 mV. A trip point of 4.5 mV still resolves both ways and
-# one of 4.6 mV does not. One element alone would leave 4.97 mV.
-set loads {{^\.ends} "rload1 in1 vss 160k\nrload2 in2 vss 160k\n.ends"}
-begin_case decision "inputs loaded by 16 elements, trip point 4.5 mV"
-lassign [run_case input_load_inside {stub_offset_mv 4.5 stub_rise_ns 0.5 stub_fall_ns 0.6} $loads] code output
-expect "exit code" [expr {$code == 0}] "is $code"
-expect "decision_ns" [near [figure $output decision_ns] {0.6} 0.02] "is [figure $output decision_ns]"
-end_case
-
-begin_case decision "inputs loaded by 16 elements, trip point 4.6 mV"
-lassign [run_case input_load_outside {stub_offset_mv 4.6 stub_rise_ns 0.5 stub_fall_ns 0.6} $loads] code output
-expect "exit code" [expr {$code != 0}] "is 0"
-expect "no figures" [no_figures $output]
-end_case
+# A stub element loads each input with 400 kohm to ground, sixteen times
+# over, so each 100 ohm source sees 25 kohm and the 5 mV difference reaches
+# the elements as 4.980 mV. One element alone would leave 4.9988 mV. At
+# 78.4 kohm an element the sixteen leave 4.90 mV, which the deck refuses,
+# while one element alone would leave 4.994 mV.
+foreach {name load want} {input_load_inside 400k 4.98008 input_load_outside 78.4k {}} {
+    set loads [list {^\.ends} "rload1 in1 vss $load\nrload2 in2 vss $load\n.ends"]
+    begin_case decision "inputs loaded by 16 elements of $load"
+    lassign [run_case $name {stub_rise_ns 0.5 stub_fall_ns 0.6} $loads] code output
+    if {$want eq ""} {
+        expect "exit code" [expr {$code != 0}] "is 0"
+        expect "no figures" [no_figures $output]
+    } else {
+        expect "exit code" [expr {$code == 0}] "is $code"
+        expect "input_difference_mv" [near [figure $output input_difference_mv] [list $want] 0.005] \
+            "is [figure $output input_difference_mv], not $want"
+    }
+    end_case
+}
 
 # Check the input difference
 # A trip point of 4.5 mV still resolves both ways under +-5 mV, while one of

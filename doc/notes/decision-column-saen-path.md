@@ -26,13 +26,13 @@ Two hand runs of the extracted deck split the 126 ps that the falling decision l
 
 The first cut of this bench kept the single-element bench's 1 kohm input sources with no pin capacitance. Sixteen elements kick those inputs at every saen edge, and that cost 77 ps, so the decision time missed its limit by 26 ps (table above). The datasheet asks the integrator for a mid-rail source on in1 and in2 at least as stiff as 100 ohm with 10 pF at the pin, which the column bench uses, and the decision bench now uses the same. The difference flips 2 ns after each saen fall and settles for 13 ns before the next rise, and the bench stops without a figure unless in1 - in2 reads 5 mV within 50 uV at the rise of saen at both decisions.
 
-| Bench  | Configuration and netlist | saen edge | Rising | Falling | decision_ns |
+| Bench | Configuration and netlist | saen edge | Rising | Falling | decision_ns |
 |---|---|---|---|---|---|
 | Column path, 100 ohm and 10 pF | hcisa_cell, extracted | 587 ps | 2.697 ns | 2.957 ns | 2.957 ns |
 | Column path, 100 ohm and 10 pF | hcipuf, extracted element | 574 ps | 2.695 ns | 2.955 ns | 2.955 ns |
 | Column path, 100 ohm and 10 pF | hcisa_cell, schematic | 321 ps | 1.747 ns | 1.852 ns | 1.852 ns |
 
-The row is met by 43 ps on the extracted element. The 2.7 ns that would leave 10% margin is not reached; the extracted element is about 1.1 ns slower than its schematic, which the wiring of the drawing sets (design note "Layout decision time").
+The row is met by 43 ps on the extracted element. The 2.7 ns that would leave 10% margin is not reached; the extracted element is about 1.1 ns slower than its schematic, which the wiring of the drawing sets (design note "Element layout: decision time after extraction").
 
 ## Copies against simulated elements
 

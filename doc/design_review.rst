@@ -7,7 +7,7 @@ the faults they could show. A second reading of the plan added R9. The table
 keeps each failing case, its severity, the fix taken and the test or run that
 covers it. R10 to R18 come from a reading of the first landed column, its
 netlists and benches, and its column run at tt written out for one element.
-R22 and R24 to R28 come from a reading of the column with its drawn element,
+R19 to R28 come from a reading of the column with its drawn element,
 its benches and the column model fitted on it.
 
 .. list-table::
@@ -203,6 +203,26 @@ its benches and the column model fitted on it.
        the isolated state with saen low reaches VDD no sooner than the
        isolation device conducts.
      - column bench, VDD current during stress printed.
+   * - R21
+     - The decision bench drove one element's saen from a lone kit buf_2
+       (242 ps edge at slow), a saen edge that the column never gives: there
+       saen comes from the drivers' buf_16 through the column's line
+       (27 fF, 100 ohm, 27 fF) into sixteen elements.
+     - medium
+     - The decision bench drives saen through a kit buf_2 for the sequencer
+       output, the column drivers and the column's saen line, and draws
+       fifteen times the simulated element's current from saen, in1 and in2
+       through 10 mohm senses, for the other fifteen elements (sixteen
+       simulated elements gave the same figure within 0.2 ps for 18 times
+       the CPU time). in1 and in2 are held through 100 ohm with 10 pF at each
+       pin, the source that the datasheet asks of the integrator, and the
+       bench stops unless 5 mV reaches the element at both saen rises. On the
+       extracted element at slow it gives 2.957 ns (hcisa_cell) and 2.955 ns
+       (hcipuf), against 2.900 ns with the lone buf_2. The 10% margin
+       (2.7 ns) is not reached.
+     - decision bench at slow in both configurations (decision_time row);
+       tests/element_benches/test_decision.tcl; design note "Decision bench:
+       the column's saen path".
    * - R22
      - isolate was not held. The drivers held stress while rail_up was high,
        but isolate went from the sequencer through a buf_8 straight to the
@@ -226,6 +246,21 @@ its benches and the column model fitted on it.
        stress, and the stressed side's isolation gate must rise after
        rail_up falls; the planted fault isolate_hold_bypassed fails
        upset_isolation_order.
+   * - R23
+     - The column bench counted an element as reinforced when the stressed
+       side was 2 - p1 and the read bit equalled p1, so a polarity latch fed
+       from the winning side still counted every element.
+     - medium
+     - The column bench reads out, out1 and out2 of each element as capture
+       rises. The side whose output stayed high lost that firing, and an
+       element counts only when that input device was stressed and the bit
+       read after stress equals the firing's bit. p1 is printed and not used.
+       A second fault entry, winning_side_capture, plants the same patch and
+       is aimed at polarity_capture (element_mc), where capture_match falls
+       from 1 to 0. The entry aimed at error_rate stays as its listed miss.
+     - column bench at every corner (function rows);
+       tests/column_bench/test_column_bench.tcl; the faults check; design
+       note "Column bench: reinforcement counted from the firing".
    * - R24
      - The oxide bench checked that vrail reached the rail, not that any
        drain did, so a shifter that failed to flip would have left its drain

@@ -468,8 +468,12 @@ echo "well: peak current into VDDH $&well_peak_ua uA an element, at $&well_peak_
 .include "oxide_watch.sp"
 .include "oxide_stress.sp"
 
+* Print the largest pair over the project's own devices beside the figure
+* It leaves out the kit's standard cells, whose own nodes overshoot the
+* rails at ff, and no row judges it.
 .control
 echo "thin_oxide_max_v = $&thin_oxide_max_v"
+echo "own_oxide_max_v = $&own_oxide_max_v"
 echo "startup_vstress_ua = $&startup_vstress_ua"
 echo "well_forward_ua = $&well_forward_ua"
 quit

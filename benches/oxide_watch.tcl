@@ -114,15 +114,17 @@ proc resolve {name node} {
     return $node
 }
 
-# Walk the hierarchy and collect thin devices as {path d g s b}
-# Every transistor, thin or thick, also adds its two junctions as
+# Walk the hierarchy and collect thin devices as {path d g s b kit}
+# kit is 1 for a device inside a kit standard cell and 0 for the project's
+# own. Every transistor, thin or thick, also adds its two junctions as
 # {node bulk type}, type n or p.
 # Inside a drawn cell (-flat) the extracted netlist is flat, so a net of a
 # part is named as Magic's match names it (xisolation.k1 becomes xisolation_k1).
-proc walk {name path map {separator .}} {
+proc walk {name path map {separator .} {kit 0}} {
     global subckt ports thin thick passive devices junctions option
     need_kit $name
     set inside [expr {$separator eq "_" || $name eq $option(-flat)}]
+    if {[string match sky130_fd_sc_* $name]} { set kit 1 }
     foreach item $subckt($name) {
         lassign $item label nodes child
         set nets {}
@@ -143,7 +145,7 @@ proc walk {name path map {separator .}} {
             foreach node [list $d $s] {
                 if {$node ne $b} { lappend junctions [list $node $b $type] }
             }
-            if {$child in $thin} { lappend devices [concat [list $path$separator$label] $nets] }
+            if {$child in $thin} { lappend devices [concat [list $path$separator$label] $nets $kit] }
         } elseif {$child in $passive} {
             continue
         } elseif {[string match sky130_fd_pr__* $child]} {
@@ -156,9 +158,9 @@ proc walk {name path map {separator .}} {
             set inner {}
             foreach port $ports($child) net $nets { dict set inner $port $net }
             if {$inside} {
-                walk $child $path$separator$label $inner _
+                walk $child $path$separator$label $inner _ $kit
             } else {
-                walk $child $path.$label $inner
+                walk $child $path.$label $inner . $kit
             }
         }
     }
@@ -188,14 +190,16 @@ set elements [lsort -integer $elements]
 # that the pairs across its drain can be masked during its own stress. Its
 # drain-bulk pair is masked too, because with the source near ground it reads
 # the stress Vds itself. A pair shared with any other device is never masked.
-proc pairs_of {group prefix sides} {
+# With owner own, the devices of kit standard cells are left out.
+proc pairs_of {group prefix sides {owner any}} {
     global devices
     set result {}
     foreach device $devices {
         set name [lindex $device 0]
         if {![string match $prefix.* $name]} continue
         if {$group eq "column" && [regexp {^xcol\.xe[0-9]+\.} $name]} continue
-        lassign [lrange $device 1 end] d g s b
+        lassign [lrange $device 1 end] d g s b kit
+        if {$owner eq "own" && $kit} continue
         set side 0
         if {[dict exists $sides $g] && $d ne $s} { set side [dict get $sides $g] }
         foreach {first second kind} [list $g $s gs $g $d gd $d $s ds $g $b gb $d $b db $s $b sb] {
@@ -212,9 +216,10 @@ proc pairs_of {group prefix sides} {
 }
 
 # Write the pair checks of one group
-proc emit_pairs {handle pairs strip} {
-    # strip is a string map that shortens the printed net names
-    set nets {}
+# strip is a string map that shortens the printed net names. A pair of one
+# of the project's own devices (a key of own_pairs) also updates the largest
+# own pair, which where names with its element.
+proc emit_pairs {handle pairs strip own_pairs where} {
     foreach {key masked} $pairs {
         lassign $key first second
         set label [string map $strip "$first $second"]
@@ -227,6 +232,12 @@ proc emit_pairs {handle pairs strip} {
         puts $handle "  let worst = pair"
         puts $handle "  let worst_time = 1e6 * vecmax(time * ($difference ge pair))"
         puts $handle "  set worst_pair = \"$label\""
+        puts $handle "end"
+        if {![dict exists $own_pairs $key]} continue
+        puts $handle "if pair > own_max"
+        puts $handle "  let own_max = pair"
+        puts $handle "  let own_time = 1e6 * vecmax(time * ($difference ge pair))"
+        puts $handle "  set own_where = \"$where$label\""
         puts $handle "end"
     }
 }
@@ -284,6 +295,7 @@ dict for {node list} $users {
 }
 
 # Build one template for every element and check that they agree
+# own_template holds the pairs of the project's own devices alone.
 set template ""
 foreach index $elements {
     set sides [dict create in1 1 in2 2]
@@ -293,10 +305,17 @@ foreach index $elements {
         foreach net $key { lappend named [generic $net $index] }
         dict set generic_pairs $named $masked
     }
+    set generic_own {}
+    foreach {key masked} [pairs_of element $instance.xe$index $sides own] {
+        set named {}
+        foreach net $key { lappend named [generic $net $index] }
+        dict set generic_own $named 1
+    }
     if {$template eq ""} {
         set template $generic_pairs
+        set own_template $generic_own
         set first $index
-    } elseif {$generic_pairs ne $template} {
+    } elseif {$generic_pairs ne $template || $generic_own ne $own_template} {
         fail "element xe$index differs from element xe$first"
     }
 }
@@ -307,6 +326,8 @@ if {![info exists has_side(1)] || ![info exists has_side(2)]} {
     fail "no input device on in1 and in2 found in the elements"
 }
 set column_pairs [pairs_of column $instance {}]
+set column_own {}
+foreach {key masked} [pairs_of column $instance {} own] { dict set column_own $key 1 }
 
 # Collect the junctions of one group
 # The forward bias of a junction is its node above the bulk for p type, and
@@ -397,6 +418,9 @@ puts $handle ".control"
 puts $handle "let missing = 0"
 puts $handle "let oxide_max = -1"
 puts $handle "set oxide_where = none"
+puts $handle "let own_max = -1"
+puts $handle "let own_time = -1"
+puts $handle "set own_where = none"
 puts $handle ""
 puts $handle "* Check each element"
 puts $handle "* A side counts as stressed while its own switch is on and the other one is off."
@@ -407,7 +431,7 @@ puts $handle "let side2 = (v($instance.xe{\$e}.xcell.g2) lt half) * (v($instance
 puts $handle "let worst = -1"
 puts $handle "let worst_time = -1"
 puts $handle "set worst_pair = none"
-emit_pairs $handle $template [list "$instance.xe{\$e}." "" "$instance." ""]
+emit_pairs $handle $template [list "$instance.xe{\$e}." "" "$instance." ""] $own_template "xe\$e "
 puts $handle "echo \"oxide: xe\$e worst pair \$worst_pair at \$&worst V, \$&worst_time us\""
 puts $handle "if worst > oxide_max"
 puts $handle "  let oxide_max = worst"
@@ -419,7 +443,7 @@ puts $handle "* Check the drivers and the column blocks"
 puts $handle "let worst = -1"
 puts $handle "let worst_time = -1"
 puts $handle "set worst_pair = none"
-emit_pairs $handle $column_pairs [list "$instance." ""]
+emit_pairs $handle $column_pairs [list "$instance." ""] $column_own ""
 puts $handle "echo \"oxide: column blocks worst pair \$worst_pair at \$&worst V, \$&worst_time us\""
 puts $handle "if worst > oxide_max"
 puts $handle "  let oxide_max = worst"
@@ -444,6 +468,16 @@ puts $handle "  quit 1"
 puts $handle "end"
 puts $handle "echo \"oxide: largest pair overall in \$oxide_where\""
 puts $handle "let thin_oxide_max_v = oxide_max"
+puts $handle ""
+puts $handle "* Give the largest pair over the project's own devices"
+puts $handle "* Kit standard cells are left out. It is a part of the pairs above, so a"
+puts $handle "* reading above the overall figure means a garbled list."
+puts $handle "if own_max < 0 or own_max > oxide_max"
+puts $handle "  echo \"error: no largest pair over the project's own devices\""
+puts $handle "  quit 1"
+puts $handle "end"
+puts $handle "echo \"own_oxide: largest pair over the project's own devices in \$own_where at \$&own_max V, \$&own_time us\""
+puts $handle "let own_oxide_max_v = own_max"
 puts $handle ".endc"
 close $handle
 
@@ -568,5 +602,6 @@ puts $handle ".endc"
 close $handle
 
 puts "oxide_watch: [llength $devices] thin devices, [expr {[dict size $template] / 1}] pairs an element,\
-    [dict size $column_pairs] column pairs, [llength $junction_template] junctions an element,\
+    [dict size $column_pairs] column pairs ([dict size $column_own] of the project's own devices),\
+    [llength $junction_template] junctions an element,\
     [llength $column_junctions] column junctions, [dict size $saved] nets saved"

@@ -93,9 +93,11 @@ foreach line [split $text \n] {
 
 # Run the watch list on given waveforms
 # Every net sits at 0 V and both switch gates at VDDH (no side stressed)
-# unless the case gives its own source.
-proc run_case {name waveforms {leave_out {}}} {
+# unless the case gives its own source. The largest pair over the project's
+# own devices is left in own as {figure where time}.
+proc run_case {name waveforms {leave_out {}} {list ""}} {
     global build watch nets
+    if {$list eq ""} { set list $watch }
     set deck [file join $build $name.sp]
     set handle [open $deck w]
     puts $handle "oxide watch test $name"
@@ -112,15 +114,21 @@ proc run_case {name waveforms {leave_out {}}} {
         puts $handle "vsource[incr index] $net 0 $value"
     }
     puts $handle ".control\nset num_threads=1\ntran 0.5n 100n\n.endc"
-    puts $handle ".include \"$watch\""
-    puts $handle ".control\necho \"thin_oxide_max_v = \$&thin_oxide_max_v\"\nquit\n.endc\n.end"
+    puts $handle ".include \"$list\""
+    puts $handle ".control\necho \"thin_oxide_max_v = \$&thin_oxide_max_v\""
+    puts $handle "echo \"own_oxide_max_v = \$&own_oxide_max_v\"\nquit\n.endc\n.end"
     close $handle
     set status [catch {exec ngspice -b $deck 2>@1} log]
     set value ""
     set where ""
     set when ""
-    global junction
+    global junction own
     set junction {}
+    set own {}
+    regexp -line {^own_oxide_max_v = (\S+)} $log -> own_value
+    regexp -line {^own_oxide: largest pair over the project's own devices in (.*) at (\S+) V, (\S+) us$} \
+        $log -> own_where own_echo own_at
+    if {[info exists own_value] && [info exists own_where]} { set own [list $own_value $own_where $own_at] }
     regexp -line {^junction: largest forward bias (\S+) V at (.*), (\S+) us$} $log -> bias node at
     if {[info exists bias]} { set junction [list $bias $node $at] }
     regexp -line {^thin_oxide_max_v = (\S+)} $log -> value
@@ -220,11 +228,63 @@ lassign $junction bias node
 check junction_reverse [expr {$status == 0 && [near $bias 0]}] \
     "exit $status, $bias V at '$node', wanted 0 V with every junction reverse or unbiased"
 
+# Largest pair over the project's own devices, kit cell largest and then own
+# The kit inverter alone has saen_in against vss, and xinv_n of the column
+# is the project's own. The own figure leaves out the first and keeps the second.
+puts "test_oxide_watch: largest pair over the project's own devices"
+lassign [run_case own_kit_largest [dict create saen_in [pulse 1.9] \
+    xcol.xe1.xcell.tail [pulse -0.8 35] xcol.xe0.xcell.tail [pulse 0.5 50]]] status value where
+lassign $own own_value own_where own_at
+check own_kit_overall [expr {$status == 0 && [near $value 1.9] && [string match "*saen_in*" $where]}] \
+    "exit $status, $value V in '$where', wanted 1.9 V at saen_in"
+check own_kit_left_out [expr {[near $own_value 0.8] && [string match "xe1 *xcell.tail*" $own_where]}] \
+    "own figure $own_value V in '$own_where', wanted 0.8 V at xe1 tail"
+check own_time [expr {[string is double -strict $own_at] && abs($own_at - 0.045) < 5e-4}] \
+    "own pair reported at '$own_at' us, wanted 0.045 us"
+lassign [run_case own_largest [dict create saen_in [pulse 0.6] \
+    xcol.xe0.xcell.tail [pulse -1.3 35] rail_on [pulse 1.5 50]]] status value where
+lassign $own own_value own_where own_at
+check own_column [expr {$status == 0 && [near $value 1.5] && [near $own_value 1.5]
+        && [string match "*rail_on*" $own_where] && ![string match "xe*" $own_where]}] \
+    "exit $status, $value V overall and $own_value V in '$own_where', wanted 1.5 V at rail_on in both"
+check own_column_time [expr {[string is double -strict $own_at] && abs($own_at - 0.060) < 5e-4}] \
+    "own pair reported at '$own_at' us, wanted 0.060 us"
+lassign [run_case own_element [dict create rail_on [pulse 1.1] \
+    xcol.xe0.xcell.tail [pulse -1.3 35] saen_in [pulse 0.6 50]]] status value where
+lassign $own own_value own_where
+check own_element [expr {$status == 0 && [near $value 1.3] && [near $own_value 1.3]
+        && [string match "xe0 *xcell.tail*" $own_where]}] \
+    "exit $status, $value V overall and $own_value V in '$own_where', wanted 1.3 V at xe0 tail in both"
+
+# Fail on a garbled pair line
+# The only line that reads rail_on against vss loses its closing parenthesis,
+# and that pair is the largest of the case.
+puts "test_oxide_watch: a garbled watch line"
+set garbled_text ""
+set garbled_lines 0
+foreach line [split $text \n] {
+    if {$line eq "let pair = vecmax(abs(v(rail_on) - v(vss)))"} {
+        set line [string range $line 0 end-1]
+        incr garbled_lines
+    }
+    lappend garbled_text $line
+}
+set garbled_list [file join $build garbled_watch.sp]
+set handle [open $garbled_list w]
+puts -nonewline $handle [join $garbled_text \n]
+close $handle
+check garbled_found [expr {$garbled_lines == 1}] "found $garbled_lines rail_on pair lines, wanted 1"
+lassign [run_case garbled_line [dict create rail_on [pulse 1.5 50] xcol.xe0.xcell.tail [pulse 0.5]] {} \
+    $garbled_list] status value where
+check garbled_line [expr {$status != 0 && $value eq "" && $own eq ""}] \
+    "exit $status, figure '$value' and own figure '$own' from a garbled line"
+
 # Fail on a net that is not there
 puts "test_oxide_watch: a missing net"
 lassign [run_case missing_net [dict create xcol.xe0.xcell.tail [pulse 0.7]] xcol.xe1.xcell.tail] \
     status value where
-check missing_net [expr {$status != 0 && $value eq ""}] "exit $status and figure '$value' with a net missing"
+check missing_net [expr {$status != 0 && $value eq "" && $own eq ""}] \
+    "exit $status, figure '$value' and own figure '$own' with a net missing"
 
 if {$failures > 0} {
     puts "test_oxide_watch: $failures failed"

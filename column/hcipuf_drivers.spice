@@ -10,6 +10,13 @@ xsaen saen_in vss vss vdd vdd saen sky130_fd_sc_hd__buf_16
 * A buf_4 left 0.35 to 0.42 ns rising edges at the last element.
 xcapture capture_in vss vss vdd vdd capture sky130_fd_sc_hd__buf_8
 
+* Slow the capture edges
+* About 200 fF of thick gate on the line. The fast edges of the buf_8 overshot
+* the idle node of every polarity latch 38 mV above VDD at ff, through its
+* inverter's overlaps. Capture moves once a reinforcement, so the charge
+* costs no evaluation energy.
+xcapture_line_cap vss capture vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * hold isolate until the rail is discharged
 * isolate_hold = isolate_in OR (isolate_hold AND rail_up AND power_good), so a
 * VDD sag, a clock glitch or an upset state bit that drops isolate_in in the
@@ -104,5 +111,11 @@ xhold_b_cap vss hold_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1
 * Hold stress_hold against the edges of hold_b
 xhold_cap vss stress_hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xstress stress_hold vss vss vdd vdd stress sky130_fd_sc_hd__buf_8
+
+* Slow the stress edges
+* About 200 fF of thick gate, as on capture. The falling edge of the buf_8
+* overshot sel1b of every element 31 mV above VDD at ff through the select
+* gate's overlaps.
+xstress_line_cap vss stress vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends hcipuf_drivers

@@ -2,9 +2,16 @@
 
 .subckt hcipuf_stress_gate rail_on safe_h vrail rail_up vdd vddh vstress vss
 
+* filter rail_on
+* The sequencer's fast rail_on edge overshot rail_off 42 mV above VDD at ff
+* through the inverter's overlaps. About 3.9 kohm into 20 fF of thick gate
+* (some 80 ps) slows the edge, and rail_on itself then reaches only thick gates.
+xrail_filter rail_on rail_filter sky130_fd_pr__res_generic_po w=0.5 l=40
+xrail_filter_cap vss rail_filter vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * invert rail_on in the core domain
-xinv_p rail_off rail_on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xinv_n rail_off rail_on vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinv_p rail_off rail_filter vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xinv_n rail_off rail_filter vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * sense VDD on its own
 * The trip sits near 1.2 V, above that of the power clamp, so that a falling
@@ -68,7 +75,14 @@ xlow_p rail_low vrail low_mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 xlow_r low_mid vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xlow_n rail_low vrail vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xup_p rail_up rail_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xup_n rail_up rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xup_n rail_up rail_low vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* hold rail_up against the isolate interlock
+* When isolate_in falls, the 8 um isolate_p1 of the drivers pulls isolate_mid
+* down under the 8 um isolate_p3, whose gate is rail_up, and took rail_up
+* 55 mV below ground at ff. The NMOS is 0.84 um and about 20 fF of thick gate
+* holds the line.
+xup_cap vss rail_up vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold rail_low against the falling rail
 * The rail falls by 2.8 V within nanoseconds at rail-off and pulled rail_low

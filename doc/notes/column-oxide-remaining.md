@@ -95,3 +95,93 @@ The column configuration now simulates the extracted element, as the specificati
 | fast | 2.97 V | 2.049 V | the same | 0.390 uA | -0.0005 uA |
 
 At fast the drawn element is 24 mV worse than the schematic. The peak is the same lift of the output that stays high as saen falls, now read against the set inverter's output, and the extracted coupling between out1, out2, x and d is larger than the estimated wire loads. The largest column pair is capture_in against vss (2.011 V at 13.951 us), the bench's kit buffer overshooting VDD.
+
+## Runs on the schematic
+
+Attempts 5 to 8 were judged on the schematic, on a branch, because the drawn element did not carry them. Their column changes (the rail_on filter, the rail_up hold and the capture and stress line holds) are in the product. Their element changes were drawn later and then missed the decision time at slow (3.093 ns, design note "Element layout: redraw with the reset resistor, equaliser and keeper footer"), so they are not; the figures below are those of the branch. Each figure comes from `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=3.63 --schematic --out build/DIR`. The committed watch list names the drawn element's flat inner nets, which the schematic does not have, so for these runs the watch list was regenerated with `tclsh benches/oxide_watch.tcl -flat ""` and the four inner net names of benches/oxide.sp were written hierarchically in the working copy (design note "Oxide bench: schematic net names"). The largest pair over the project's own devices (own_oxide_max_v) is printed beside the judged figure. Where a table lists pairs below the largest, the deck of that run was rerun by hand with its waveforms written out and every watched pair read from them.
+
+On the schematic before attempt 5 (commit d89f19a, `--out build/ox_f363_base`) oxide_safety read 2.045 V, out2 against vss at 5.971 us as saen fell after the evaluation, and the same pair at 5.791 us. The schematic carries no estimated wire loads in these runs (signoff simulates the LVS netlist), which is why it reads higher than the 2.024 V of attempt 4.
+
+The fixes were first tried in decks that held the bench's column and three or four more columns, each with one simulated element and its own variant of the cells, all driven by the same sequencer (about 8 minutes a deck, six decks). The variants compared there were an equaliser from out1 to out2 on saen, output resets twice as wide, the drain reset turned round so that the long device sits at the drain, an NMOS equaliser on keep, an equaliser of high threshold, equalisers with a delayed gate, dummy devices on the tail, and capacitance and stronger holds on k. A wider output reset left the lift at 69 mV. The NMOS equaliser took the lift only from 90 to 76 mV, and the tail dummies and the NMOS equaliser slowed the decision at slow by about 190 and 130 ps.
+
+## Attempt 5
+
+The element got a minimum equaliser (0.42/0.15 PMOS) from out1 to out2. It removed the lift of the output that stays high, and out2 now dips to 1.79 V as saen falls. It added its own kick at the saen rise, out1 and out2 at 1.999 V in the trial decks, on top of the kick that the output, x and drain resets already gave (out 24 mV, x 38 mV, d 48 mV above VDD). Every reset gate, the equaliser's with them, was therefore moved to a new net saen_reset behind about 20 kohm of high poly, while the tail keeps saen. The slower edge reaches the resets after the tail has started the evaluation, and the kicks fell to 1.969 V (out), 1.965 V (x) and 1.972 V (d) in the trial deck.
+
+The keeper control got three changes. Its pull-up on g (P5, P6) became a thick NMOS on h (N12, N13), which needs h1 and h2 as ports of the isolation block. h falls at a release before g rises, so its edge pulls k down where the PMOS had lifted k 43 mV as it turned off under the rising g. The thin devices of the k logic and the pull-down on g are 0.84 um, and a thick gate of about 10 fF holds each k. These took the abort kick on k1 (2.021 V) and the dip at every saen rise (-43 mV) within the limit.
+
+In the stress gate, rail_on now reaches the thin inverter through about 3.9 kohm into 20 fF of thick gate, so that the sequencer's edge no longer overshoots rail_off (1.992 V before). rail_up got a 0.84 um NMOS and 20 fF of thick gate, because the isolate interlock's 8 um isolate_p3, whose gate is rail_up, pulled it 55 mV below ground when isolate_in fell.
+
+`--out build/ox_f363_a5` gave 2.017 V, out0 (the response bit) against vss at 5.131 us, in the other helper's output latch. Pairs of this attempt's own that were still above 1.98 V: saen_reset 42 mV below ground at each isolate release and 39 mV at the abort (1.992 V against vdd), the polarity latch's idle node at 1.990 V at every capture edge, sel1b at 1.981 V as stress fell, and the capture line at 1.980 V.
+
+## Attempt 6
+
+The drain reset (P5, P6) was moved to its own line saen_drain behind about 56 kohm, because the drain and the series node falling under it at a release and in the abort had pulled saen_reset down through its channel. saen_reset was lengthened to 29 kohm, which the lighter line needed for the same edge. 200 fF of thick gate now holds the capture and the stress lines at the drivers, which slows their edges at the elements, and about 5 fF of thick gate holds sel1b and sel2b. A series resistor in the capture and stress lines was tried first in a trial deck: it fixed the idle node and sel1b but let the stress line dip 21 mV below ground when the polarity latch flipped under it.
+
+`--out build/ox_f363_a6` gave 2.017 V, the same response bit. No pair of this attempt's blocks was above 1.975 V. The energy deck rerun by hand with these cells gave 165.3 fJ at tt, 8.7 fJ more than the cells of attempt 7 in the same way. Of that, 7.3 fJ was the slow drain reset, which stays on into the evaluation and feeds the input pair (the same deck with P5 and P6 on saen gave 158.0 fJ). The hand runs of the energy and decision decks used plain ngspice without signoff's start-up file, so they are compared only with each other (design note "Running element decks by hand").
+
+## Attempt 7
+
+The drain reset went back on saen_reset, about 20 kohm, and about 5 fF of thick gate now holds each series node (reset1, reset2). The series node sits at VDD through every evaluation, so its charge costs nothing there. `--out build/ox_f363_a7` gave 2.017 V, the response bit. saen_reset still dipped 32 mV below ground in the abort, 1.981 V against vdd, as the stressed drain fell from 3.0 V with the rail under the conducting drain reset, which the series node's capacitor does not hold.
+
+## Attempt 8
+
+saen_reset is now 18 um of high poly, about 17 kohm, which takes its dip to 28 mV. This is the state of commit db50405 (with the comments of the commit after it).
+
+| Run | oxide_safety | own_oxide_max_v | Largest pair | Largest column pair |
+|---|---|---|---|---|
+| fast, VDDH 3.63 V (`--out build/final_f363`) | 2.0158 V | 2.0158 V | out1 (response bit) against vss, 5.131 us | capture_in against vss, 2.0155 V, 12.951 us |
+| fast, VDDH 2.97 V (`--out build/final_f297`) | 2.0155 V | 2.0151 V | capture_in against vss, 12.951 us | the same |
+| tt, VDDH 3.63 V (`--out build/final_t363`) | 1.886 V | 1.877 V | capture_in against vss, 13.591 us | the same |
+| slow, VDDH 3.63 V (`--out build/final_s363`) | 1.705 V | 1.701 V | capture_in against vss, 12.951 us | the same |
+
+start_up (0.388, 0.389, 0.414 and 0.434 uA an element) and well_forward (at most -0.00007 uA) stay met in the same runs. The pairs at fast with VDDH 3.63 V that are above 1.975 V, read from the waveforms of that deck:
+
+| Pair | Peak | Block |
+|---|---|---|
+| out (response bit) against vss, 5.131 and 13.561 us | 2.017 V | output latch |
+| keep against vss as saen rises | 2.009 V | keeper park |
+| q against vdd as saen falls | 2.000 V (-51 mV) | output latch |
+| qb against vdd at the abort | 1.992 V | output latch |
+| capture_in against vss, and inside the capture buf_8 | 2.015, 1.992 V | kit cells |
+| saen_in against vss | 1.981 V | kit cells |
+| rail_up against vdd | 1.978 V | stress gate |
+| saen_reset against vdd, abort | 1.977 V | StrongARM |
+| select n1, n2 against vss at capture | 1.976 V | select |
+| out1, x1, d1 at the saen rise | 1.975, 1.967, 1.972 V | StrongARM |
+
+Every pair of the StrongARM, the keeper control, the select, the shifter and switch, the stress gate and the drivers' own devices now stays within 1.98 V at fast, and the equaliser, the slower resets, the k logic, the select caps and the column holds are what took them there. What stays above 1.98 V of the project's own devices is in the output latch and the keeper park, which are not part of this work. keep rose from 2.003 to 2.009 V, because saen now carries fewer gates at the element and its edge there is faster; its park device on saen_reset would take the slower edge.
+
+The three attempts on the kit's standard cells were not made, because pairs of the project's own devices are still above 1.98 V.
+
+| Cost | Before | After | Run |
+|---|---|---|---|
+| decision time at slow, schematic | 1.8185 ns | 1.8475 ns | `signoff sim signoff/hcisa_cell.toml decision --corner slow --schematic` (`--out build/dec_slow_base` on d89f19a, `build/final_dec_slow` on db50405) |
+| energy at tt, schematic | 150.195 fJ (flip 204.2 fJ) | 155.911 fJ (flip 209.7 fJ) | `signoff sim signoff/hcipuf.toml energy --corner tt --schematic` (`build/energy_tt_base`, `build/final_energy`) |
+
+Hand runs of the decision deck put about 24 ps of the 29 ps on the equaliser, which holds the outputs together until saen_reset passes VDD less a threshold, and the rest on the slower resets. The saen line of an element now carries the tail and the keeper devices directly, and the six reset gates and the equaliser behind the resistor. The saen charge an element takes grows by one minimum PMOS gate, about 0.7 fF or 2.3 fJ at tt, and the rest of the energy is the resets conducting a little into the evaluation.
+
+`signoff sim signoff/hcipuf.toml upset --corner fast --schematic --out build/final_upset` gives upset_oxide 1.98001 V, inside the isolate driver's kit buf_2 at 0.512 us (own pairs at most 1.967 V, rail_low against vdd), and upset_isolation_order 4.21 ns. The same command on d89f19a gave 1.991 V (k1 against vss) and 4.04 ns.
+
+## Added devices and nets
+
+For the redraw of the element and the column, this work added:
+
+| Block | Device | Size | Nets |
+|---|---|---|---|
+| StrongARM | xR1, high poly | 0.35 by 18 um | saen to saen_reset (new net) |
+| StrongARM | xP11, equaliser | 0.42/0.15 PMOS | out1, out2, gate saen_reset |
+| StrongARM | xC1, xC2, thick gate | 2 by 1 um | reset1, reset2 |
+| StrongARM | P3, P4, P7, P8, P5, P6 | unchanged sizes | gate moved to saen_reset |
+| Isolation | xN12, xN13 (replace P5, P6) | 0.42/0.5 thick NMOS | vdd to k1 (k2), gate h1 (h2); h1 and h2 are new ports |
+| Isolation | P3, P4, N10, N11 | 0.84/0.15 (were 0.42) | unchanged |
+| Isolation | N3, N4 | 0.84/0.5 thick (were 0.42) | unchanged |
+| Isolation | xC1, xC2, thick gate | 2 by 2 um | k1, k2 |
+| Select | xC1, xC2, thick gate | 1 by 2 um | sel1b, sel2b |
+| Stress gate | xrail_filter, generic poly | 0.5 by 40 um | rail_on to rail_filter (new net) |
+| Stress gate | xrail_filter_cap, thick gate | 4 by 2 um | rail_filter |
+| Stress gate | xup_n | 0.84/0.15 (was 0.42) | unchanged |
+| Stress gate | xup_cap, thick gate | 4 by 2 um | rail_up |
+| Drivers | xcapture_line_cap, xstress_line_cap, thick gate | 10 by 8 um each | capture, stress |
+
+The element wrapper connects h1 and h2 to the isolation block. The element rows of this table are not in the product (see Runs on the schematic). With the column rows alone, `signoff sim signoff/hcipuf.toml oxide --corner fast --at vddh=2.97` on the drawn element gives 2.04977 V, out1 against set, the same pair as before, and `signoff sim signoff/hcipuf.toml upset --corner fast` gives 1.97726 V, inside the isolate driver's kit buf_2 (own pairs at most 1.974 V, vdd against sel1), with the isolation reopening 5.27 ns after rail_up falls.

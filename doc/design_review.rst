@@ -203,6 +203,41 @@ its benches and the column model fitted on it.
        the isolated state with saen low reaches VDD no sooner than the
        isolation device conducts.
      - column bench, VDD current during stress printed.
+   * - R19
+     - At fast the output that stays high was lifted to 2.049 V (extracted)
+       against set and w1 in every element as saen fell, held only by its
+       0.42 um reset PMOS. k1/k2 at the isolate releases, rail_off, q/qb at
+       the write and kit-cell nodes also peaked above 1.98 V.
+     - high
+     - Open. The oxide bench prints own_oxide_max_v, the largest pair over
+       the project's own devices, with its pair and time. The column's own
+       pairs are mended: rail_on reaches the stress gate's thin inverter
+       through an RC filter, rail_up has a stronger NMOS and thick gate, and
+       200 fF of thick gate holds the capture and stress lines. The element's
+       mends (an out1-out2 equaliser, reset gates behind 17 kohm of high poly,
+       the k pull-up on h with holds on k, holds on sel1b) took the schematic
+       from 2.045 to 2.016 V at fast, but drawn they made the decision time
+       3.093 ns at slow and did not land. oxide_safety stays in
+       signoff/pending.
+     - oxide bench at every corner and both VDDH ends (oxide_safety,
+       own_oxide_max_v); tests/oxide/test_oxide_watch.tcl; design notes
+       "Thin-oxide peaks left after the element and column repairs" and
+       "Element layout: redraw with the reset resistor, equaliser and keeper
+       footer".
+   * - R20
+     - energy_fj judged only the evaluations that repeat the held bit. An
+       evaluation that flips it, the first after every power-up for about
+       half the elements, costs 235 fJ on the schematic and 308 fJ extracted
+       at tt, and VDDH's share was not added.
+     - high
+     - Open. A bench judging every window with VDDH, a keeper footer that
+       holds keep at ground in normal mode and a trimmed output stage were
+       built and took the flip to 222.1 fJ on the schematic; with a 2 um
+       tail and no x reset as well it was 209.4 fJ. None landed, because the
+       row would then fail. The committed bench prints the flip unjudged, and
+       signoff/pending lists it.
+     - energy bench (energy_flip_fj, printed); design note "Element energy
+       with the flips counted".
    * - R21
      - The decision bench drove one element's saen from a lone kit buf_2
        (242 ps edge at slow), a saen edge that the column never gives: there

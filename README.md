@@ -42,14 +42,14 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | polarity_capture | at least 63 of 64 | 64 of 64 | element_mc, tt, 64 samples | extracted element |
 | offset_sigma (stretch) | at least 20 mV | 19.8 mV, missed | element_mc, tt, 64 samples | extracted element |
 | systematic_offset | at most 0.2 sigma | 0.122 sigma (2.36 mV against a schematic sigma of 19.3 mV) | systematic, tt | extracted element |
-| decision_time | at most 3 ns | 2.898 ns | decision, slow | extracted element |
+| decision_time | at most 3 ns | 2.955 ns (saen through the column's driver and line, 574 ps edge) | decision, slow, CI of 04c9e9a | extracted element |
 | energy | at most 200 fJ | 177.6 fJ (worse of the two output polarities) | make energy-schematic, tt | schematic |
 | energy, judged by signoff | at most 200 fJ | 241.0 fJ, open | energy, tt | extracted element |
-| oxide_safety | at most 1.98 V | 1.905 and 1.905 V (tt), 1.746 and 1.746 V (slow), 2.050 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V, CI of c3ee551 | extracted element |
-| start_up | at most 1 uA an element | 0.416 and 0.414 uA (tt), 0.435 and 0.434 uA (slow), 0.389 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V, CI of c3ee551 | extracted element |
-| well_forward | at most 1 uA an element | at most -0.00013 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V, CI of c3ee551 | extracted element |
-| upset_oxide | at most 1.98 V | 1.872 V (tt), 1.691 V (slow), 1.971 V (fast) | upset, `signoff sim` on 845f2a1 |
-| upset_isolation_order (project row) | at least 0 ns | 6.52 ns (tt), 9.57 ns (slow), 5.26 ns (fast) | upset, `signoff sim` on 845f2a1 | extracted element |
+| oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.746 V (slow), 2.050 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V, CI of 04c9e9a | extracted element |
+| start_up | at most 1 uA an element | 0.416 and 0.414 uA (tt), 0.435 and 0.434 uA (slow), 0.389 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V, CI of 04c9e9a | extracted element |
+| well_forward | at most 1 uA an element | at most -0.00013 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V, CI of 04c9e9a | extracted element |
+| upset_oxide | at most 1.98 V | 1.841 V (tt), 1.666 V (slow), 1.977 V (fast) | upset, CI of 04c9e9a | extracted element |
+| upset_isolation_order (project row) | at least 0 ns | 6.53 ns (tt), 9.49 ns (slow), 5.27 ns (fast) | upset, CI of 04c9e9a | extracted element |
 | error_rate | at most 0.1% | 0% at tt, slow and fast | model, 1600 elements, 100 evaluations at nine points | model fitted on the extracted element |
 | zero_errors (stretch) | 0% | 0% at every corner | model, as above | model fitted on the extracted element |
 | model_agreement | at most 3 mV | 1.30 mV (tt), 0.68 mV (slow), 1.34 mV (fast) | model, 16 mismatch instances | model against the extracted element |
@@ -59,7 +59,7 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | setup_slack_fast, hold_slack_fast | at least 0 ns | 7.0372 ns, 0.1651 ns | flow | routed sequencer, fast Liberty alone |
 | route_violations | none | 0 | flow | routed sequencer |
 
-In the column runs at tt the smallest offset after stress is 145.9 mV, 7.4 times the pre-stress sigma, and the column alone draws 9.2 nA from VDD during stress (`signoff sim` on 666e6ed, without mismatch). The 0.57 to 0.60 uA that the CI run printed there held the bench's own clock buffer (doc/notes/column-vdd-current-clock.md). In the model the smallest offset after stress is 6.6 to 8.0 pre-stress sigma over the three corners, and without reinforcement 3.8 to 4.2 % of the bits flip at the worst point (the model bench's runs in Column model, not the CI run). The planted fault for the model (the polarity latch fed from the winning side) is a listed miss, for the reason in doc/notes/model-polarity-fault-miss.md. The planted rail_on fault is caught by the logic bench (logic_bench went from 0 to 43 failed checks on the patched copy).
+In the column runs at tt the smallest offset after stress is 145.9 mV, 7.4 times the pre-stress sigma, and the column alone draws 9.2 nA from VDD during stress (`signoff sim` on 666e6ed, without mismatch). The 0.57 to 0.60 uA that the CI run printed there held the bench's own clock buffer (doc/notes/column-vdd-current-clock.md). In the model the smallest offset after stress is 6.6 to 8.0 pre-stress sigma over the three corners, and without reinforcement 3.8 to 4.2 % of the bits flip at the worst point (the model bench's runs in Column model, not the CI run). The planted fault for the model (the polarity latch fed from the winning side) is a listed miss, for the reason in doc/notes/model-polarity-fault-miss.md. The same patch is planted a second time against polarity_capture, which catches it (capture_match 0 on the patched copy), and the column bench counts an element only when the loser of its reinforcement firing, read from the firing and not from the latch, was stressed and the bit reads back. The planted rail_on fault is caught by the logic bench (logic_bench went from 0 to 43 failed checks on the patched copy).
 
 The specification states the energy row on the schematic. signoff judges every row of the column configuration on the drawn element, so `make energy-schematic`, which runs the energy bench on the schematic element in CI, stands in for it, and the planted drain-reset fault is caught by that check. The extracted element draws 241.0 fJ, because its switched wiring is about three times the estimate (doc/notes/element-extracted-energy.md). An evaluation whose held response bit changes costs more (235 fJ on the schematic), because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one.
 
@@ -135,7 +135,7 @@ The planted circuit fault aimed at the model (the polarity latch fed from the wi
 
 | Figure | Value |
 |---|---|
-| decision time, extracted, slow | 2.90 ns (limit 3 ns) |
+| decision time, extracted, slow | 2.955 ns (limit 3 ns) |
 | extracted wiring | 180.7 fF |
 | area | 982.3 um2 |
 
@@ -159,7 +159,7 @@ Run the project's tests and the whole sign-off on every configuration in `signof
 make test
 ```
 
-`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off with at most two simulations at once, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of c3ee551 with an empty HOME, on an otherwise idle 8-core machine, CI passed with 87.9 CPU minutes (5174 s user, 101 s system) and 2421 s of wall time; on 0adf50b it had needed 165.1 CPU minutes. A clean clone of ea9478d, whose changes leave every figure the same, passed with 89.6 CPU minutes (5271 s user, 104 s system) and 2461 s while other simulations ran beside it. The oxide and upset benches simulate two of the column's sixteen alike elements and copy their currents for the other fourteen, element_mc takes longer steps on its stress plateau, the column bench stops its clock through most of the stress, the oxide bench takes longer steps where no clock runs, and the sign-off runs two simulations at once (design note "CI over its CPU budget on a slower machine"). CI has not been run on a 2-core machine. A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
+`.ci/run` installs the packages that the build uses and then runs `make all` and `make test`, which runs the sign-off with at most two simulations at once, and it prints its wall and CPU time (user and system) at its end. CI may run on a 2-core machine, where it must finish within 120 minutes, so `.ci/run` is held to 150 CPU minutes. On a clean clone of c3ee551 with an empty HOME, on an otherwise idle 8-core machine, CI passed with 87.9 CPU minutes (5174 s user, 101 s system) and 2421 s of wall time; on 0adf50b it had needed 165.1 CPU minutes. A clean clone of ea9478d, whose changes leave every figure the same, passed with 89.6 CPU minutes (5271 s user, 104 s system) and 2461 s while other simulations ran beside it. A clean clone of 04c9e9a, on an otherwise idle machine, passed with 96.2 CPU minutes (5657 s user, 115 s system) and 2910 s; the second entry of the winning-side polarity fault, which reruns element_mc's 64 samples, took the planted faults from 417 to 925 s of wall time. The oxide and upset benches simulate two of the column's sixteen alike elements and copy their currents for the other fourteen, element_mc takes longer steps on its stress plateau, the column bench stops its clock through most of the stress, the oxide bench takes longer steps where no clock runs, and the sign-off runs two simulations at once (design note "CI over its CPU budget on a slower machine"). CI has not been run on a 2-core machine. A simulation's CPU time rises by up to a third when the machine is busy, so figures from a loaded machine are upper bounds.
 
 ## Column ports
 
@@ -201,7 +201,7 @@ The sixteen elements of the oxide bench have the same netlist, nets, inputs and 
 
 A reinforcement runs fire (saen high, 2 cycles), capture (1 cycle), isolate (1 cycle), select (stress high, 1 cycle), stress (rail_on high for the coded length), drain (rail_on low, 2 cycles), discharge (stress low, 2 cycles) and release. saen stays high from fire to discharge so that the tail carries the stress current. An element leaves stress by the rail falling first, then returns to the isolated state with both drains grounded, and isolation reopens only from there. A reset clears rail_on, stress, saen and capture and sets isolate without the clock. Stress and isolate at the elements fall only once the stress gate reports the rail discharged (rail_up low), so an abort by reset or by the loss of VDD reaches the isolated state with both drains grounded, and an isolate that falls in the middle of a stress for any other reason (a VDD sag above the clamp's trip, a clock glitch, an upset state bit) cannot reopen isolation onto a stressed drain.
 
-The upset bench (`benches/upset.sp`) shows the isolate hold. It drives the column's controls from its own sources through 50 ohm and kit buffers, because the sequence is one that the sequencer never gives. The column fires, captures, isolates, selects and raises the rail, and isolate_in falls 420 ns into the stress with stress_in and rail_on still high. rail_on falls 40 ns later. The run fails without a figure unless every selected drain lies in the stress window before the upset. The upset_isolation_order row judges the time from rail_up falling to the earliest stressed isolation gate rising (at least 0 ns), which the bench prints negative when a gate rose first. It records from 5 ns before the upset, so upset_oxide judges every thin-oxide pair of the upset and the release that follows, while the fire and capture edges before it are the oxide bench's. The latch drives isolate through a buf_2 with 200 fF of thick gate on the line: with a buf_8 the select output of the stressed side reached 1.982 V against ground at fast as the held isolate fell, and now the largest pair at fast is 1.971 V, the bench's own rail_on buffer (design note "isolate could fall with the rail up"). The planted fault isolate_hold_bypassed (the isolate buffer fed from isolate_in) fails upset_isolation_order, because the isolation gate then rises 42 to 49 ns before the rail is down (43.7, 49.0 and 42.5 ns at tt, slow and fast with the buf_8; -42.3 ns at tt and -41.5 ns at fast with the buf_2 and 200 fF).
+The upset bench (`benches/upset.sp`) shows the isolate hold. It drives the column's controls from its own sources through 50 ohm and kit buffers, because the sequence is one that the sequencer never gives. The column fires, captures, isolates, selects and raises the rail, and isolate_in falls 420 ns into the stress with stress_in and rail_on still high. rail_on falls 40 ns later. The run fails without a figure unless every selected drain lies in the stress window before the upset. The upset_isolation_order row judges the time from rail_up falling to the earliest stressed isolation gate rising (at least 0 ns), which the bench prints negative when a gate rose first. It records from 5 ns before the upset, so upset_oxide judges every thin-oxide pair of the upset and the release that follows, while the fire and capture edges before it are the oxide bench's. The latch drives isolate through a buf_2 with 200 fF of thick gate on the line: with a buf_8 the select output of the stressed side reached 1.982 V against ground at fast as the held isolate fell, and the largest pair at fast was then 1.971 V, the bench's own rail_on buffer (design note "isolate could fall with the rail up"). With the column's later holds on rail_up, capture and stress it is 1.977 V, an inner node of the kit buf_2 that drives isolate, and the project's own devices peak at 1.974 V (CI of 04c9e9a). The planted fault isolate_hold_bypassed (the isolate buffer fed from isolate_in) fails upset_isolation_order, because the isolation gate then rises 42 to 49 ns before the rail is down (43.7, 49.0 and 42.5 ns at tt, slow and fast with the buf_8; -42.3 ns at tt and -41.5 ns at fast with the buf_2 and 200 fF).
 
 ## Sequencer logic and flow
 

@@ -117,16 +117,16 @@ Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C
 | function | 16 of 16 | 16 | 16 and 16 | 16 | extracted | CI |
 | stress_vds_selected | 2.4 to 2.9 V | 2.557 V (fast) | 2.695 to 2.712 V | 2.791 V (slow) | extracted | CI |
 | stress_vds_unselected | at most 0.2 V | 2.9 mV (slow) | 9.5 and 9.9 mV | 16.0 mV (fast) | extracted | CI |
-| oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.905 and 1.905 V | 2.050 V (fast), unmet | extracted | CI of c3ee551 |
-| start_up | at most 1 uA an element | 0.388 uA (fast) | 0.416 and 0.414 uA | 0.435 uA (slow) | extracted | CI of c3ee551 |
-| well_forward | at most 1 uA an element | -0.00064 uA (fast) | -0.00029 and -0.00033 uA | -0.00014 uA (slow) | extracted | CI of c3ee551 |
-| upset_oxide | at most 1.98 V | 1.691 V (slow) | 1.872 V | 1.971 V (fast) | extracted | bench runs, 845f2a1 |
-| upset_isolation_order | at least 0 ns | 5.26 ns (fast) | 6.52 ns | 9.57 ns (slow) | extracted | bench runs, 845f2a1 |
+| oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.902 and 1.902 V | 2.050 V (fast), unmet | extracted | CI of 04c9e9a |
+| start_up | at most 1 uA an element | 0.388 uA (fast) | 0.416 and 0.414 uA | 0.435 uA (slow) | extracted | CI of 04c9e9a |
+| well_forward | at most 1 uA an element | -0.00069 uA (fast) | -0.00029 and -0.00033 uA | -0.00013 uA (slow) | extracted | CI of 04c9e9a |
+| upset_oxide | at most 1.98 V | 1.666 V (slow) | 1.841 V | 1.977 V (fast) | extracted | CI of 04c9e9a |
+| upset_isolation_order | at least 0 ns | 5.27 ns (fast) | 6.53 ns | 9.49 ns (slow) | extracted | CI of 04c9e9a |
 | error_rate | at most 0.1 % | 0 % | 0 % | 0 % | model | CI |
 | zero_errors (stretch) | 0 % | 0 % | 0 % | 0 %, met | model | CI |
 | model_agreement | at most 3 mV | 0.68 mV (slow) | 1.30 mV | 1.34 mV (fast) | model against extracted | CI |
 
-The column rows ran two mismatch samples at each corner. The reinforcement is made at 25 C, while the corners run the stress at their own temperature. The stress crossings run element_mc at ff, 1.95 V, 25 C and at ss, 1.6 V, 25 C, each at both ends of VDDH, and give a selected Vds of 2.530 to 2.551 V (ff) and 2.735 to 2.740 V (ss), with the unselected Vds at most 17.0 mV. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward and upset_oxide are the project's own rows. upset_oxide drops isolate_in in the middle of a stress with the rail up and judges every thin-oxide pair from 5 ns before that upset to the end of the release. Its largest pair is 1.971 V at fast, the bench's own rail_on buffer; with a buf_8 driving isolate the select output of the stressed side had reached 1.982 V as the held isolate fell, and the buf_2 with 200 fF of thick gate on the line now drives it. The stressed side's x stays within 20.3 mV, and its isolation gate rises 5.26 ns (fast) to 9.57 ns (slow) after the stress gate reports the rail down (the CI of ea9478d). It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH.
+The column rows ran two mismatch samples at each corner. The reinforcement is made at 25 C, while the corners run the stress at their own temperature. The stress crossings run element_mc at ff, 1.95 V, 25 C and at ss, 1.6 V, 25 C, each at both ends of VDDH, and give a selected Vds of 2.530 to 2.551 V (ff) and 2.735 to 2.740 V (ss), with the unselected Vds at most 17.0 mV. The oxide, start-up and well rows ran at VDDH 2.97 and 3.63 V (the pairs at tt are in that order). well_forward and upset_oxide are the project's own rows. upset_oxide drops isolate_in in the middle of a stress with the rail up and judges every thin-oxide pair from 5 ns before that upset to the end of the release. Its largest pair is 1.977 V at fast, an inner node of the kit buf_2 that drives isolate, and the project's own devices peak at 1.974 V. With a buf_8 driving isolate the select output of the stressed side had reached 1.982 V as the held isolate fell. The stressed side's x stays within 20.0 mV, and its isolation gate rises 5.27 ns (fast) to 9.49 ns (slow) after the stress gate reports the rail down (the CI of 04c9e9a). It takes the current into VDDH at the end of each quiet interval, and a negative figure means that no current flows back into VDDH.
 
 Rows judged at one corner:
 
@@ -136,8 +136,8 @@ Rows judged at one corner:
 | polarity_capture | at least 63 of 64 | tt | 64 of 64 | extracted | CI |
 | offset_sigma (stretch) | at least 20 mV | tt | 19.8 mV, missed | extracted | CI |
 | systematic_offset | at most 0.2 sigma | tt | 0.122 sigma (2.36 mV against a schematic sigma of 19.3 mV) | extracted, no mismatch | CI |
-| decision_time | at most 3 ns | slow | 2.898 ns | extracted | CI (hcipuf) |
-| decision_time | at most 3 ns | slow | 2.900 ns | extracted | CI (hcisa_cell) |
+| decision_time | at most 3 ns | slow | 2.955 ns | extracted | CI of 04c9e9a (hcipuf) |
+| decision_time | at most 3 ns | slow | 2.957 ns | extracted | CI of 04c9e9a (hcisa_cell) |
 | energy | at most 200 fJ | tt | 177.6 fJ, met | schematic | CI (`make energy-schematic`) |
 | energy, as judged by signoff | at most 200 fJ | tt | 241.0 fJ, open | extracted | CI (hcipuf) |
 
@@ -216,13 +216,13 @@ The plot was drawn from the CI run's model folders of 9dc552e by the same `make 
 
 | Figure | Schematic | Extracted | Run |
 |---|---|---|---|
-| decision time, slow, 5 mV input, 10 fF load | not run | 2.898 ns (rising 2.639 ns, falling 2.898 ns) | CI (hcipuf) |
+| decision time, slow, 5 mV input, 10 fF load, column saen path | 1.852 ns (rising 1.747 ns) | 2.955 ns (rising 2.695 ns) | CI of 04c9e9a (hcipuf); schematic: `signoff sim signoff/hcisa_cell.toml decision --corner slow --schematic` on 4b91a23 |
 | energy per evaluation, worse output level, tt | 177.6 fJ | 241.0 fJ | CI |
 | output high, output low | 177.6 fJ, 177.6 fJ | 240.3 fJ, 241.0 fJ | CI |
 | evaluation that changes the held bit | 235.4 fJ | 307.7 fJ | CI |
 | energy from VDDH per evaluation | 0.29 fJ | 1.33 fJ | CI |
 
-The energy bench fires 16 elements on the column drivers at 1.8 V and counts each element's share of the supply charge, drivers and a 10 fF load on out included. The schematic figures come from `make energy-schematic` and the extracted ones from the energy bench in `signoff run signoff/hcipuf.toml`. The specification states the decision time on the extracted element, and no schematic run of the decision bench has been made on this design.
+The energy bench fires 16 elements on the column drivers at 1.8 V and counts each element's share of the supply charge, drivers and a 10 fF load on out included. The schematic figures come from `make energy-schematic` and the extracted ones from the energy bench in `signoff run signoff/hcipuf.toml`. The decision bench drives saen as the column does, through a kit buf_2 that stands for the sequencer output, the column drivers and the column's saen line, and it draws from saen, in1 and in2 the current of fifteen more elements besides the one it simulates. in1 and in2 are held through 100 ohm with 10 pF at each pin, as asked of you above. The saen edge at the elements is 574 ps at slow (587 ps with the kit cells extracted, in the element's own configuration), and the decision takes 57 ps longer than with a lone buf_2 on saen (design note "Decision bench: the column's saen path"). The schematic run leaves out the estimated wire loads. The evaluation that changes the held bit is printed and not judged, and it is over the limit (signoff/pending).
 
 The energy row stands open. The specification states it on the schematic, where it is met, but signoff judges every row of the column configuration on the drawn element, which draws 241.0 fJ. The wiring that switches at every evaluation is about three times its estimate (saen, the parked keeper node keep, d1 and d2, out1 and out2, x1 and x2), about 22 fF more in all. Gating the keeper footer and shortening the saen spine and the drain straps would remove most of it, but the decision time has only 0.1 ns of margin on the same drawing. The design note "Element energy after extraction" gives the per-net figures. In normal use the held bit does not change, because a reinforced element gives the same bit at every evaluation.
 
@@ -265,13 +265,14 @@ These items stand in signoff/pending.
 |---|---|
 | oxide_safety at fast | unmet after four attempts, 2.049 V at VDDH 2.97 V and 2.048 V at 3.63 V against 1.98 V |
 | energy | met on the schematic (177.6 fJ), over the limit on the drawn element (241.0 fJ), see above |
-| planted polarity-latch fault | not caught by error_rate, see below |
+| evaluation that changes the held bit | 235.4 fJ on the schematic, not judged by energy_fj, over 200 fJ (design note "Element energy with the flips counted") |
+| planted polarity-latch fault aimed at error_rate | not caught, see below |
 | energy at the fast_rc_high crossing | 297.4 fJ an element at ff, 1.95 V, 85 C with high passives, not mended |
 | oxide_safety at the fast_rc_high crossing | 2.049 and 2.048 V, the same peak as at the fast corner |
 
-At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records the four attempts.
+At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records eight attempts. The column's own pairs at fast are now within the limit, through a filter on rail_on at the stress gate, a hold on rail_up and 200 fF of thick gate on the capture and stress lines. The element's mends (an equaliser between out1 and out2, slower reset gates, the keeper control driven from h) took the schematic to 2.016 V, but drawn they made the decision time 3.093 ns at slow, so they are not in this release. The oxide bench prints own_oxide_max_v, the largest pair over the project's own devices, beside the judged figure.
 
-The planted fault that feeds the polarity latch from the winning side makes the model stress the device that won, and the model bench reads this as captured side 2. The offsets still end 52.6 mV (fast) to 77.1 mV (slow) or more from zero in the other direction, and the golden response is formed after the stress, so the error rate stays at 0 % (design note "Polarity latch fed from the winning side, missed by the error rate").
+The planted fault that feeds the polarity latch from the winning side makes the model stress the device that won, and the model bench reads this as captured side 2. The offsets still end 52.6 mV (fast) to 77.1 mV (slow) or more from zero in the other direction, and the golden response is formed after the stress, so the error rate stays at 0 % (design note "Polarity latch fed from the winning side, missed by the error rate"). The same fault is caught by polarity_capture, where no sample's captured polarity matches the next firing (capture_match 0 against 1), and the column bench no longer counts such elements, because it takes the loser from the firing itself and not from the latch.
 
 Two stretch rows gate nothing and are printed only. offset_sigma is missed at 19.8 mV and zero_errors is met.
 

@@ -62,3 +62,5 @@ The spec check took 1740 s of wall time and the planted faults 393 s. The column
 The CI of 03dd666, between the two, used 1 mohm senses and failed: the operating point at t = 0 did not converge at slow, and the oxide run at slow, VDDH 3.63 V, stopped on its latch check. It needed 89.8 CPU minutes and 2540 s of wall time.
 
 No row, corner, VDDH end, sample or fault was dropped, and no tolerance of a bench was loosened.
+
+The CI of 04c9e9a (clean clone, empty HOME, otherwise idle 8-core machine) passed with 96.2 CPU minutes (5657 s user, 115 s system) and 2910 s of wall time. The spec check took 1674 s and the planted faults 925 s of wall time, against 393 s in the CI of c3ee551, because the winning-side polarity fault now has a second entry aimed at polarity_capture, which reruns element_mc's 64 samples on the patched element. The decision bench now drives saen through the column's driver and line and copies the current of fifteen more elements instead of simulating them, which a hand run put at 2.6 s of CPU against 46.8 s for sixteen simulated elements.

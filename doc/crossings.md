@@ -35,7 +35,7 @@ Each figure comes from `make -j4 crossings`, run with every bench (decision, ene
 | slow_rc_low | 1.746 / 1.747 V | 0.400 / 0.398 uA | -0.0001 / -0.0002 uA |
 | fast_rc_high | 2.049 / 2.048 V, unmet | 0.425 / 0.424 uA | -0.0005 / -0.0006 uA |
 
-The element holds no kit resistor or capacitor and its extraction is capacitance only, so slow_cold and slow_rc_low give it the same figures. The column differs between them only in its MIM capacitors and the damping resistor of VSTRESS.
+The decision figures come from the decision bench of that time, with saen from a lone kit buf_2; the crossings have not been run since the bench drives saen through the column's driver and line, which at the slow corner adds 57 ps. The element holds no kit resistor or capacitor and its extraction is capacitance only, so slow_cold and slow_rc_low give it the same figures. The column differs between them only in its MIM capacitors and the damping resistor of VSTRESS.
 
 The element of element_mc has no mismatch here. The drawn element's own systematic offset (0.8 mV at slow_cold, 2.2 mV at fast_hot_low and 4.3 mV at fast_rc_high) is enough for its capture_match to be 1 at every crossing. Polarity capture is judged on 64 mismatch instances at tt.
 

@@ -224,7 +224,7 @@ The plot was drawn from the CI run's model folders of 9dc552e by the same `make 
 
 The energy bench fires 16 elements on the column drivers at 1.8 V and counts each element's share of the supply charge, drivers and a 10 fF load on out included. The schematic figures come from `make energy-schematic` and the extracted ones from the energy bench in `signoff run signoff/hcipuf.toml`. The decision bench drives saen as the column does, through a kit buf_2 that stands for the sequencer output, the column drivers and the column's saen line, and it draws from saen, in1 and in2 the current of fifteen more elements besides the one it simulates. in1 and in2 are held through 100 ohm with 10 pF at each pin, as asked of you above. The saen edge at the elements is 574 ps at slow (587 ps with the kit cells extracted, in the element's own configuration), and the decision takes 57 ps longer than with a lone buf_2 on saen (design note "Decision bench: the column's saen path"). The schematic run leaves out the estimated wire loads. The evaluation that changes the held bit is printed and not judged, and it is over the limit (signoff/pending).
 
-The energy row stands open. The specification states it on the schematic, where it is met, but signoff judges every row of the column configuration on the drawn element, which draws 241.0 fJ. The wiring that switches at every evaluation is about three times its estimate (saen, the parked keeper node keep, d1 and d2, out1 and out2, x1 and x2), about 22 fF more in all. Gating the keeper footer and shortening the saen spine and the drain straps would remove most of it, but the decision time has only 0.1 ns of margin on the same drawing. The design note "Element energy after extraction" gives the per-net figures. In normal use the held bit does not change, because a reinforced element gives the same bit at every evaluation.
+The energy row stands open. The specification states it on the schematic, where it is met, but signoff judges every row of the column configuration on the drawn element, which draws 241.0 fJ. The wiring that switches at every evaluation is about three times its estimate (saen, the parked keeper node keep, d1 and d2, out1 and out2, x1 and x2), about 22 fF more in all. Gating the keeper footer and shortening the saen spine and the drain straps would remove most of it, but the decision time has only 45 ps of margin on the same drawing, measured on the column's saen path, and the drawing of a keeper footer with the oxide repairs missed it (design note "Element layout: redraw with the reset resistor, equaliser and keeper footer"). The design note "Element energy after extraction" gives the per-net figures. In normal use the held bit does not change, because a reinforced element gives the same bit at every evaluation.
 
 ## Quiescent current
 

@@ -92,8 +92,9 @@ if start_fall < 0 or start_rise < 0
   quit 1
 end
 let indiff = v(in1) - v(in2)
-let diff_fall = -1
-let diff_rise = -1
+* Start both readings at zero, which the check below refuses
+let diff_fall = 0
+let diff_rise = 0
 meas tran diff_fall find indiff at=$&start_fall
 meas tran diff_rise find indiff at=$&start_rise
 let input_difference_mv = abs(diff_fall)*1e3

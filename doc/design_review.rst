@@ -211,7 +211,7 @@ its benches and the column model fitted on it.
      - high
      - Open. The oxide bench prints own_oxide_max_v, the largest pair over
        the project's own devices, with its pair and time. The column's own
-       pairs are mended: rail_on reaches the stress gate's thin inverter
+       pairs were taken within the limit in the schematic runs of attempt 8: rail_on reaches the stress gate's thin inverter
        through an RC filter, rail_up has a stronger NMOS and thick gate, and
        200 fF of thick gate holds the capture and stress lines. The element's
        mends (an out1-out2 equaliser, reset gates behind 17 kohm of high poly,

@@ -270,7 +270,7 @@ These items stand in signoff/pending.
 | energy at the fast_rc_high crossing | 297.4 fJ an element at ff, 1.95 V, 85 C with high passives, not mended |
 | oxide_safety at the fast_rc_high crossing | 2.049 and 2.048 V, the same peak as at the fast corner |
 
-At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records eight attempts. The column's own pairs at fast are now within the limit, through a filter on rail_on at the stress gate, a hold on rail_up and 200 fF of thick gate on the capture and stress lines. The element's mends (an equaliser between out1 and out2, slower reset gates, the keeper control driven from h) took the schematic to 2.016 V, but drawn they made the decision time 3.093 ns at slow, so they are not in this release. The oxide bench prints own_oxide_max_v, the largest pair over the project's own devices, beside the judged figure.
+At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records eight attempts. A filter on rail_on at the stress gate, a hold on rail_up and 200 fF of thick gate on the capture and stress lines took the column's own pairs at fast within the limit in the schematic runs of attempt 8, which also carried the element's mends; on the drawn element the column's largest pair at fast is capture_in against ground, 2.016 V, at the bench's kit buffer. The element's mends (an equaliser between out1 and out2, slower reset gates, the keeper control driven from h) took the schematic to 2.016 V, but drawn they made the decision time 3.093 ns at slow, so they are not in this release. The oxide bench prints own_oxide_max_v, the largest pair over the project's own devices, beside the judged figure.
 
 The planted fault that feeds the polarity latch from the winning side makes the model stress the device that won, and the model bench reads this as captured side 2. The offsets still end 52.6 mV (fast) to 77.1 mV (slow) or more from zero in the other direction, and the golden response is formed after the stress, so the error rate stays at 0 % (design note "Polarity latch fed from the winning side, missed by the error rate"). The same fault is caught by polarity_capture, where no sample's captured polarity matches the next firing (capture_match 0 against 1), and the column bench no longer counts such elements, because it takes the loser from the firing itself and not from the latch.
 

@@ -379,3 +379,10 @@ its benches and the column model fitted on it.
        noise_firing_sigma_mv, min_offset_over_noise_sigma,
        min_offset_over_firing_sigma, unjudged); tests/model/test_model_bench.tcl
        for the held netlist and the noise sum.
+   * - R29
+     - The documents put the oxide_safety miss down to ff transistors,
+       though it fails at 1.95 V with every process, and gave the energy
+       bench's settling tail as idle current.
+     - medium
+     - Both now stated as they are.
+     - signoff/pending; the datasheet.

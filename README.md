@@ -45,7 +45,7 @@ Every figure below comes from the CI run (`.ci/run`) on a clean clone of commit 
 | decision_time | at most 3 ns | 2.955 ns (saen through the column's driver and line, 574 ps edge) | decision, slow, CI of 04c9e9a | extracted element |
 | energy | at most 200 fJ | 177.6 fJ (worse of the two output polarities) | make energy-schematic, tt | schematic |
 | energy, judged by signoff | at most 200 fJ | 241.0 fJ, open | energy, tt | extracted element |
-| oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.746 V (slow), 2.050 and 2.048 V (fast), unmet at fast | oxide, VDDH 2.97 and 3.63 V, CI of 04c9e9a | extracted element |
+| oxide_safety | at most 1.98 V | 1.902 and 1.902 V (tt), 1.746 and 1.746 V (slow), 2.050 and 2.048 V (fast), unmet at 1.95 V at every process | oxide, VDDH 2.97 and 3.63 V, CI of 04c9e9a | extracted element |
 | start_up | at most 1 uA an element | 0.416 and 0.414 uA (tt), 0.435 and 0.434 uA (slow), 0.389 and 0.388 uA (fast) | oxide, VDDH 2.97 and 3.63 V, CI of 04c9e9a | extracted element |
 | well_forward | at most 1 uA an element | at most -0.00013 uA at every corner (no current into VDDH at the end of any quiet interval) | oxide, VDDH 2.97 and 3.63 V, CI of 04c9e9a | extracted element |
 | upset_oxide | at most 1.98 V | 1.841 V (tt), 1.666 V (slow), 1.977 V (fast) | upset, CI of 04c9e9a | extracted element |
@@ -63,7 +63,7 @@ In the column runs at tt the smallest offset after stress is 145.9 mV, 7.4 times
 
 The specification states the energy row on the schematic. signoff judges every row of the column configuration on the drawn element, so `make energy-schematic`, which runs the energy bench on the schematic element in CI, stands in for it, and the planted drain-reset fault is caught by that check. The extracted element draws 241.0 fJ, because its switched wiring is about three times the estimate (doc/notes/element-extracted-energy.md). An evaluation whose held response bit changes costs more (235 fJ on the schematic), because the response latch and its output switch. A reinforced element gives the same bit at every evaluation, so this happens only when the held bit differs from the new one.
 
-oxide_safety is unmet at fast after four attempts and stands in `signoff/pending`. The output of each element that stays high is lifted above VDD as saen falls (out1 against set, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, against the 30 mV that the limit leaves above the 1.95 V supply (doc/notes/column-oxide-remaining.md).
+oxide_safety is met at the tt and slow corners, which run VDD at 1.8 and 1.6 V. It is unmet wherever VDD is 1.95 V, with typical and slow transistors as well as fast, and stands in `signoff/pending`. At 1.95 V the limit leaves 30 mV above the supply, and two events in the element exceed that margin whatever the transistors. The output of each element that stays high is lifted above VDD as saen falls (out1 against set, 2.049 V at 5.951 us at the fast corner). The response latch's q dips below ground when the first evaluation writes the latch against its power-up state, and with slow transistors at -20 C this sets the largest pair. With ff transistors the kit's own buffers also overshoot VDD by up to 61 mV (doc/notes/column-oxide-remaining.md).
 
 ## Column model
 

@@ -56,4 +56,4 @@ Both stress rows hold at 25 C at both ends of VDDH. The fast transistors leave t
 
 At fast_rc_high an evaluation costs 297.4 fJ an element on the extracted element (292.3 fJ with the output high, 297.4 fJ low), against 200 fJ that the specification states on the schematic at the typical corner. The switched charge scales with VDD squared, (1.95 / 1.8)^2 = 1.17, the extracted wiring adds about a third (doc/notes/element-extracted-energy.md), and leakage at 85 C adds 192 nW. It is not mended and stands in signoff/pending.
 
-At fast_rc_high oxide_safety is missed by the same pair as at the fast corner, out1 against the set inverter's output of every element as saen falls (2.049 V at 5.951 us with VDDH 2.97 V). It stands in signoff/pending with the fast corner's row. The other three crossings, which run VDD at 1.6 V, leave more than 230 mV of margin.
+At fast_rc_high oxide_safety is missed by the same pair as at the fast corner, out1 against the set inverter's output of every element as saen falls (2.049 V at 5.951 us with VDDH 2.97 V). It stands in signoff/pending under the oxide_safety row. The other three crossings, which run VDD at 1.6 V, leave more than 230 mV of margin. The row also fails at 1.95 V with typical and slow transistors, which no crossing visits.

@@ -117,7 +117,7 @@ Rows judged at every corner (tt is 1.8 V and 25 C, slow is ss at 1.6 V and -20 C
 | function | 16 of 16 | 16 | 16 and 16 | 16 | extracted | CI |
 | stress_vds_selected | 2.4 to 2.9 V | 2.557 V (fast) | 2.695 to 2.712 V | 2.791 V (slow) | extracted | CI |
 | stress_vds_unselected | at most 0.2 V | 2.9 mV (slow) | 9.5 and 9.9 mV | 16.0 mV (fast) | extracted | CI |
-| oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.902 and 1.902 V | 2.050 V (fast), unmet | extracted | CI of 04c9e9a |
+| oxide_safety | at most 1.98 V | 1.746 V (slow) | 1.902 and 1.902 V | 2.050 V (fast), unmet at 1.95 V at every process | extracted | CI of 04c9e9a |
 | start_up | at most 1 uA an element | 0.388 uA (fast) | 0.416 and 0.414 uA | 0.435 uA (slow) | extracted | CI of 04c9e9a |
 | well_forward | at most 1 uA an element | -0.00069 uA (fast) | -0.00029 and -0.00033 uA | -0.00013 uA (slow) | extracted | CI of 04c9e9a |
 | upset_oxide | at most 1.98 V | 1.666 V (slow) | 1.841 V | 1.977 V (fast) | extracted | CI of 04c9e9a |
@@ -226,14 +226,14 @@ The energy bench fires 16 elements on the column drivers at 1.8 V and counts eac
 
 The energy row stands open. The specification states it on the schematic, where it is met, but signoff judges every row of the column configuration on the drawn element, which draws 241.0 fJ. The wiring that switches at every evaluation is about three times its estimate (saen, the parked keeper node keep, d1 and d2, out1 and out2, x1 and x2), about 22 fF more in all. Gating the keeper footer and shortening the saen spine and the drain straps would remove most of it, but the decision time has only 45 ps of margin on the same drawing, measured on the column's saen path, and the drawing of a keeper footer with the oxide repairs missed it (design note "Element layout: redraw with the reset resistor, equaliser and keeper footer"). The design note "Element energy after extraction" gives the per-net figures. In normal use the held bit does not change, because a reinforced element gives the same bit at every evaluation.
 
-## Quiescent current
+## Supply current between evaluations
 
 | Condition | Schematic | Extracted | Run |
 |---|---|---|---|
-| idle, saen low, VDD per element | 31.8 nW (17.7 nA) | 32.9 nW (18.3 nA) | CI, energy bench, tt |
+| mean VDD current 8 to 16 ns after saen falls, with the element still settling from its reset, per element | 31.8 nW (17.7 nA) | 32.9 nW (18.3 nA) | CI, energy bench, tt |
 | in stress, VDD for the whole column | not run | see the offsets table | CI, column bench |
 
-The idle figure is the bench's leakage_nw, the mean VDD current from 150 to 158 ns of its transient, after five evaluations and with saen low, per element with its share of the column drivers. It was run at tt only. The bench does not report the idle current from VDDH.
+The first row is the energy bench's leakage_nw, the mean VDD current from 150 to 158 ns of its transient, 8 to 16 ns after the last of five evaluations, per element with its share of the column drivers. The element is still settling from its reset then, so the settled idle current is lower, and it is not given. The row was run at tt only, and the bench does not report the current from VDDH.
 
 ## Element layout
 
@@ -263,14 +263,14 @@ These items stand in signoff/pending.
 
 | Item | State |
 |---|---|
-| oxide_safety at fast | unmet after four attempts, 2.049 V at VDDH 2.97 V and 2.048 V at 3.63 V against 1.98 V |
+| oxide_safety at 1.95 V | unmet with typical, slow and fast transistors, 2.050 V at VDDH 2.97 V and 2.048 V at 3.63 V at the fast corner against 1.98 V |
 | energy | met on the schematic (177.6 fJ), over the limit on the drawn element (241.0 fJ), see above |
 | evaluation that changes the held bit | 235.4 fJ on the schematic, not judged by energy_fj, over 200 fJ (design note "Element energy with the flips counted") |
 | planted polarity-latch fault aimed at error_rate | not caught, see below |
 | energy at the fast_rc_high crossing | 297.4 fJ an element at ff, 1.95 V, 85 C with high passives, not mended |
 | oxide_safety at the fast_rc_high crossing | 2.049 and 2.048 V, the same peak as at the fast corner |
 
-At fast the output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us), and the kit's own buffers overshoot VDD by up to 61 mV at ff, where the limit leaves 30 mV above the 1.95 V supply. The design note "Thin-oxide peaks left after the element and column repairs" records eight attempts. A filter on rail_on at the stress gate, a hold on rail_up and 200 fF of thick gate on the capture and stress lines took the column's own pairs at fast within the limit in the schematic runs of attempt 8, which also carried the element's mends; on the drawn element the column's largest pair at fast is capture_in against ground, 2.016 V, at the bench's kit buffer. The element's mends (an equaliser between out1 and out2, slower reset gates, the keeper control driven from h) took the schematic to 2.016 V, but drawn they made the decision time 3.093 ns at slow, so they are not in this release. The oxide bench prints own_oxide_max_v, the largest pair over the project's own devices, beside the judged figure.
+oxide_safety is met at the tt and slow corners (1.8 and 1.6 V) and fails wherever VDD is 1.95 V, with typical and slow transistors as well as fast. At 1.95 V the limit leaves 30 mV above the supply, and two events in the element exceed that margin whatever the transistors. The output of each element that stays high is lifted above VDD as saen falls (out1 against the set inverter's output, 2.049 V at 5.951 us at the fast corner). The response latch's q dips below ground when the first evaluation writes the latch against its power-up state, and with slow transistors at -20 C this sets the largest pair. With ff transistors the kit's own buffers also overshoot VDD by up to 61 mV. The design note "Thin-oxide peaks left after the element and column repairs" records eight attempts. A filter on rail_on at the stress gate, a hold on rail_up and 200 fF of thick gate on the capture and stress lines took the column's own pairs at fast within the limit in the schematic runs of attempt 8, which also carried the element's mends; on the drawn element the column's largest pair at fast is capture_in against ground, 2.016 V, at the bench's kit buffer. The element's mends (an equaliser between out1 and out2, slower reset gates, the keeper control driven from h) took the schematic to 2.016 V, but drawn they made the decision time 3.093 ns at slow, so they are not in this release. The oxide bench prints own_oxide_max_v, the largest pair over the project's own devices, beside the judged figure.
 
 The planted fault that feeds the polarity latch from the winning side makes the model stress the device that won, and the model bench reads this as captured side 2. The offsets still end 52.6 mV (fast) to 77.1 mV (slow) or more from zero in the other direction, and the golden response is formed after the stress, so the error rate stays at 0 % (design note "Polarity latch fed from the winning side, missed by the error rate"). The same fault is caught by polarity_capture, where no sample's captured polarity matches the next firing (capture_match 0 against 1), and the column bench no longer counts such elements, because it takes the loser from the firing itself and not from the latch.
 

@@ -101,7 +101,7 @@ while k < 5
   let k = k + 1
 end
 
-* Measure the settling tail after the last evaluation
+* Measure the settling tail
 let idle = 1
 let idle_h = 1
 meas tran idle avg i(vvdd) from=150n to=158n
